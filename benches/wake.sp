@@ -1,0 +1,48 @@
+Cumbra wake-up from power-down
+.include harness.spice
+.include ../circuits/integrator.spice
+.include ../circuits/cumbra.spice
+.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5
+.param fs=0.4
+
+* enable 5 ns after a rising clock edge, so the first synchronizer flop just misses it
+Venable en_src 0 pwl(0 0 {100n+3*tclk+5n} 0 {100n+3*tclk+7n} {vdd})
+Renable en_src en 1k
+
+Vin vin_src 0 {vcm+0.1*fs}
+Rin vin_src vin 1k
+Xa vin vrefp vrefn vcm clk en rst_int rst_cmp q vdd 0 cumbra
+
+* a twin held in reset gives the reset level that the outputs settle to
+Vsupply_r vdd_r 0 {vdd}
+Vhold hold 0 {vdd}
+Xr vin vrefp vrefn vcm clk en hold hold q_r vdd_r 0 cumbra
+Cwq_r q_r 0 5f
+
+.save v(dv) v(en) v(vdd) v(xa.x1) v(xa.x2) v(xr.x1) v(xr.x2) i(v.xa.vib1)
+
+.control
+set num_threads=1
+let period = 976.5625e-9
+tran 10n 25u
+
+let half = v(vdd)[0]/2
+meas tran ten when v(en)=$&half rise=1
+meas tran tdv when v(dv)=$&half rise=1
+let t_valid_us = (tdv - ten)*1e6
+
+* bias current at dv against its value at the end of the run
+meas tran ib_dv find i(v.xa.vib1) at=$&tdv
+meas tran ib_end avg i(v.xa.vib1) from=24u to=25u
+let ibias_err_pct = 100*abs(ib_dv - ib_end)/abs(ib_end)
+
+* integrator outputs at dv against the settled reset level of the twin
+meas tran x1_dv find v(xa.x1) at=$&tdv
+meas tran x2_dv find v(xa.x2) at=$&tdv
+meas tran x1_rest avg v(xr.x1) from=24u to=25u
+meas tran x2_rest avg v(xr.x2) from=24u to=25u
+let int1_dev_mv = 1e3*abs(x1_dv - x1_rest)
+let int2_dev_mv = 1e3*abs(x2_dv - x2_rest)
+print t_valid_us ibias_err_pct int1_dev_mv int2_dev_mv
+.endc
+.end

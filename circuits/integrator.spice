@@ -1,0 +1,70 @@
+* Cumbra integrators
+
+* First integrator: Cs1 shared by the input and the DAC
+.subckt integrator1 vin vcm vrefp vrefn q out p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib pd vdd vss
+
+* sampling capacitor, one 1.5 pF unit with its top plate on the summing side
+XCs1 top bot sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+
+* integrating capacitor, four units of Cs1 so that a1 = 1/4 rests on matching
+XCi1a inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+XCi1b inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+XCi1c inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+XCi1d inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+
+* bottom plate: vin in phase 1, reference in phase 2
+Xsin bot vin p1d p1db vcm vdd vss sw
+Xref vrefp vrefn q p2d bot vdd vss refsw
+
+* top plate: vcm in phase 1, summing node in phase 2
+Xstop1 top vcm p1 p1b vcm vdd vss sw
+Xstop2 top inn p2 p2b vcm vdd vss sw
+
+* reset across Ci
+Xsrst out inn rst rstb vcm vdd vss sw
+
+Xamp vcm inn out ib pd vdd vss opamp
+
+* estimated wire loads
+Cwtop top vss 10f
+Cwbot bot vss 15f
+Cwinn inn vss 10f
+Cwout out vss 20f
+.ends
+
+* Second integrator: Cs2a samples x1, Cs2b carries the DAC alone
+.subckt integrator2 x1 vcm vrefp vrefn q out p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib pd vdd vss
+
+* capacitors in 0.125 pF units: Cs2a two, Cs2b one, Ci2 four
+XCs2a1 top bota sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
+XCs2a2 top bota sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
+XCs2b top botb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
+XCi2a inn out sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
+XCi2b inn out sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
+XCi2c inn out sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
+XCi2d inn out sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
+
+* Cs2a bottom plate: x1 in phase 1, vcm in phase 2
+Xsxa bota x1 p1d p1db vcm vdd vss sw
+Xsva bota vcm p2d p2db vcm vdd vss sw
+
+* Cs2b bottom plate: vcm in phase 1, reference in phase 2
+Xsvb botb vcm p1d p1db vcm vdd vss sw
+Xref vrefp vrefn q p2d botb vdd vss refsw
+
+* shared top plate: vcm in phase 1, summing node in phase 2
+Xstop1 top vcm p1 p1b vcm vdd vss sw
+Xstop2 top inn p2 p2b vcm vdd vss sw
+
+* reset across Ci
+Xsrst out inn rst rstb vcm vdd vss sw
+
+Xamp vcm inn out ib pd vdd vss opamp
+
+* estimated wire loads
+Cwtop top vss 5f
+Cwbota bota vss 5f
+Cwbotb botb vss 5f
+Cwinn inn vss 8f
+Cwout out vss 15f
+.ends
