@@ -3,6 +3,17 @@
 * First integrator: Cs1 shared by the input and the DAC
 .subckt integrator1 vin vcm vrefp vrefn q out p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib pd vdd vss
 
+* bottom plate: vin in phase 1, reference in phase 2
+Xsin bot vin p1d p1db vcm vdd vss sw
+Xref vrefp vrefn q p2d bot vdd vss refsw
+Cwbot bot vss 15f
+
+Xcore bot vcm out p1 p1b p2 p2b rst rstb ib pd vdd vss integrator1_core
+.ends
+
+* First integrator from Cs1's bottom plate on, which the integ bench drives directly
+.subckt integrator1_core bot vcm out p1 p1b p2 p2b rst rstb ib pd vdd vss
+
 * sampling capacitor, one 1.5 pF unit with its top plate on the summing side
 XCs1 top bot sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 
@@ -11,10 +22,6 @@ XCi1a inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 XCi1b inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 XCi1c inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 XCi1d inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
-
-* bottom plate: vin in phase 1, reference in phase 2
-Xsin bot vin p1d p1db vcm vdd vss sw
-Xref vrefp vrefn q p2d bot vdd vss refsw
 
 * top plate: vcm in phase 1, summing node in phase 2
 Xstop1 top vcm p1 p1b vcm vdd vss sw
@@ -27,7 +34,6 @@ Xamp vcm inn out ib pd vdd vss opamp
 
 * estimated wire loads
 Cwtop top vss 10f
-Cwbot bot vss 15f
 Cwinn inn vss 10f
 Cwout out vss 20f
 .ends

@@ -1,0 +1,57 @@
+# Cumbra build and test
+
+ROOT := $(abspath .)
+BUILD := $(ROOT)/build
+COSIM := $(BUILD)/cosim/sequencer_cosim.so
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all tools cosim tt test clean
+
+all: cosim
+
+# check the tools before anything runs
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set; point it at the folder that holds sky130A" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A/libs.tech/ngspice" || { echo "error: no sky130A ngspice models under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
+	@command -v verilator >/dev/null || { echo "error: verilator is not on PATH (ngspice vlnggen needs it)" >&2; exit 1; }
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
+
+# build the sequencer's co-simulation library
+cosim: $(COSIM)
+
+$(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.sv | tools
+	@echo "building $@"
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	ln -s $(ROOT)/rtl/sequencer_cosim.sv $(BUILD)/cosim/sequencer_cosim.v
+	ln -s $(ROOT)/rtl/sequencer.sv $(BUILD)/cosim/sequencer.sv
+	cd $(BUILD)/cosim && ngspice vlnggen sequencer_cosim.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log >&2; exit 1; }
+	@test -f $@ || { echo "error: vlnggen wrote no $@" >&2; exit 1; }
+
+# run the whole circuit at the typical corner
+tt: cosim
+	signoff sim signoff/cumbra.toml mod --corner tt
+	signoff sim signoff/cumbra.toml wake --corner tt
+	signoff sim signoff/cumbra.toml pd --corner tt
+
+# sign off every configuration, then list what is still open
+test: cosim
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1; \
+		code=$$?; \
+		cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
+		verdict=$$(tail -1 $(BUILD)/$$(basename $$config .toml).signoff.log); \
+		case "$$verdict" in \
+			"SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+			*) echo "error: $$config ended with '$$verdict' (exit $$code)" >&2; status=1 ;; \
+		esac; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)
