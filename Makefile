@@ -31,13 +31,13 @@ $(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.sv | tools
 	@test -f $@ || { echo "error: vlnggen wrote no $@" >&2; exit 1; }
 
 # run the whole circuit at the typical corner
-tt: cosim
+tt: tools cosim
 	signoff sim signoff/cumbra.toml mod --corner tt
 	signoff sim signoff/cumbra.toml wake --corner tt
 	signoff sim signoff/cumbra.toml pd --corner tt
 
 # sign off every configuration, then list what is still open
-test: cosim
+test: tools cosim
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

@@ -1,7 +1,6 @@
 * Bias currents over corners
 .include ../cells/bias.spice
 
-.param vdd=1.8
 
 * supply and enable
 vdd vdd 0 {vdd}

@@ -1,7 +1,6 @@
 * Bias wake from an enable edge
 .include ../cells/bias.spice
 
-.param vdd=1.8
 
 * supply up, enable edge at 2 us
 vdd vdd 0 {vdd}

@@ -1,6 +1,5 @@
 Cumbra first integrator, large steps
 .include ../circuits/integrator.spice
-.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5
 .param tclk=976.5625n
 
 * supplies and common mode through their source impedances

@@ -2,7 +2,6 @@ Cumbra modulator at three DC inputs
 .include harness.spice
 .include ../circuits/integrator.spice
 .include ../circuits/cumbra.spice
-.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5
 .param fs=0.4
 
 * enable just after a rising clock edge, the worst phase
@@ -14,12 +13,14 @@ Vin_a vin_a_src 0 {vcm-0.6*fs}
 Rin_a vin_a_src vin_a 1k
 Xa vin_a vrefp vrefn vcm clk en rst_int rst_cmp q vdd 0 cumbra
 
-Vsupply_b vdd_b 0 {vdd}
+Vsupply_b vdd_b_src 0 {vdd}
+Rsupply_b vdd_b_src vdd_b 1
 Vin_b vin_b_src 0 {vcm+0.1*fs}
 Rin_b vin_b_src vin_b 1k
 Xb vin_b vrefp vrefn vcm clk en rst_int rst_cmp q_b vdd_b 0 cumbra
 
-Vsupply_c vdd_c 0 {vdd}
+Vsupply_c vdd_c_src 0 {vdd}
+Rsupply_c vdd_c_src vdd_c 1
 Vin_c vin_c_src 0 {vcm+0.5*fs}
 Rin_c vin_c_src vin_c 1k
 Xc vin_c vrefp vrefn vcm clk en rst_int rst_cmp q_c vdd_c 0 cumbra
@@ -29,35 +30,45 @@ Cwq_c q_c 0 5f
 
 .save v(dv) v(dout) v(q) v(q_b) v(q_c) v(vdd) v(vdd_b) v(xa.x1) v(xa.x2) i(vsupply) i(vsupply_b)
 
+* The whole-circuit decks count bits and hold 10 mV bands, so they run at a relaxed tolerance with
+* KLU. XSPICE cuts trtol to 1 for its bridges, which triples the time points; xtrtol restores 7.
+.options reltol=1e-3 klu xtrtol=7
+
 .control
 set num_threads=1
 let period = 976.5625e-9
 tran 10n 146.6u
 
 * count the 128 decisions that follow dv, the first of them the forced -1
+* Each window is one period long and starts 40 ns after a falling clock edge, when that cycle's
+* decision has been latched, so it holds exactly one bit; the count is the rounded mean of q.
 let half = v(vdd)[0]/2
 meas tran tdv when v(dv)=$&half rise=1
-let from = tdv + 0.75*period
+let from = tdv + 0.5*period + 40e-9
 let to = from + 128*period
 meas tran q_a_avg avg v(q) from=$&from to=$&to
 meas tran q_b_avg avg v(q_b) from=$&from to=$&to
 meas tran q_c_avg avg v(q_c) from=$&from to=$&to
 meas tran rail avg v(vdd) from=$&from to=$&to
-let dfrom = tdv + period + 2e-9
+let dfrom = tdv + period + 40e-9
 let dto = dfrom + 128*period
 meas tran dout_avg avg v(dout) from=$&dfrom to=$&dto
 meas tran idd_b avg i(vsupply_b) from=$&from to=$&to
 
-let mean_a = 2*q_a_avg/rail - 1
-let mean_b = 2*q_b_avg/rail - 1
-let mean_c = 2*q_c_avg/rail - 1
-let mean_dout = 2*dout_avg/rail - 1
+let ones_a = floor(128*q_a_avg/rail + 0.5)
+let ones_b = floor(128*q_b_avg/rail + 0.5)
+let ones_c = floor(128*q_c_avg/rail + 0.5)
+let ones_dout = floor(128*dout_avg/rail + 0.5)
+let mean_a = ones_a/64 - 1
+let mean_b = ones_b/64 - 1
+let mean_c = ones_c/64 - 1
+let mean_dout = ones_dout/64 - 1
 let err_a_pct = 100*abs(mean_a + 0.6)
 let err_b_pct = 100*abs(mean_b - 0.1)
 let err_c_pct = 100*abs(mean_c - 0.5)
 compose errors values $&err_a_pct $&err_b_pct $&err_c_pct
 let mean_err_pct = vecmax(errors)
 let iact_ua = -idd_b*1e6
-print mean_a mean_b mean_c mean_dout err_a_pct err_b_pct err_c_pct mean_err_pct iact_ua
+print ones_a ones_b ones_c ones_dout mean_a mean_b mean_c mean_dout err_a_pct err_b_pct err_c_pct mean_err_pct iact_ua
 .endc
 .end

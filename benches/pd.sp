@@ -2,7 +2,6 @@ Cumbra power-down current
 .include harness.spice
 .include ../circuits/integrator.spice
 .include ../circuits/cumbra.spice
-.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5
 .param fs=0.4
 
 * enable early, convert for a few cycles after dv, then power down while the clock runs
@@ -14,6 +13,10 @@ Rin vin_src vin 1k
 Xa vin vrefp vrefn vcm clk en rst_int rst_cmp q vdd 0 cumbra
 
 .save v(en) v(dv) v(xa.x1) v(xa.x2) i(vsupply) i(vcm) i(vrefp) i(vrefn) i(vin)
+
+* The whole-circuit decks count bits and hold 10 mV bands, so they run at a relaxed tolerance with
+* KLU. XSPICE cuts trtol to 1 for its bridges, which triples the time points; xtrtol restores 7.
+.options reltol=1e-3 klu xtrtol=7
 
 .control
 set num_threads=1

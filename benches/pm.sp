@@ -1,5 +1,4 @@
 Cumbra integrator loop gains in phase 2
-.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5
 
 * supplies, common mode and references through their source impedances
 Vsupply vdd_src 0 {vdd}

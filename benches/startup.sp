@@ -1,6 +1,5 @@
 Cumbra bias start-up
 .include ../cells/bias.spice
-.param vdd=1.8
 
 * slow supply ramp with en tied high through the ramp
 Vramp vdd_ramp 0 pwl(0 0 200u {vdd})

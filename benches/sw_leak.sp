@@ -1,7 +1,6 @@
 * sw well current at the ends of the node range
 .include ../cells/sw.spice
 
-.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5
 
 vdd vdd 0 {vdd}
 vsig vsig 0 {vcm}

@@ -1,7 +1,6 @@
 * sw on-resistance over the node range
 .include ../cells/sw.spice
 
-.param vdd=1.8 vcm=0.9
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}

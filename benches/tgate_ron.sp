@@ -1,7 +1,6 @@
 * tgate on-resistance at the references
 .include ../cells/tgate.spice
 
-.param vdd=1.8 vrefp=1.3 vrefn=0.5
 
 vdd vdd 0 {vdd}
 

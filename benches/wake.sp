@@ -2,7 +2,6 @@ Cumbra wake-up from power-down
 .include harness.spice
 .include ../circuits/integrator.spice
 .include ../circuits/cumbra.spice
-.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5
 .param fs=0.4
 
 * enable 5 ns after a rising clock edge, so the first synchronizer flop just misses it
@@ -14,17 +13,22 @@ Rin vin_src vin 1k
 Xa vin vrefp vrefn vcm clk en rst_int rst_cmp q vdd 0 cumbra
 
 * a twin held in reset gives the reset level that the outputs settle to
-Vsupply_r vdd_r 0 {vdd}
+Vsupply_r vdd_r_src 0 {vdd}
+Rsupply_r vdd_r_src vdd_r 1
 Vhold hold 0 {vdd}
 Xr vin vrefp vrefn vcm clk en hold hold q_r vdd_r 0 cumbra
 Cwq_r q_r 0 5f
 
 .save v(dv) v(en) v(vdd) v(xa.x1) v(xa.x2) v(xr.x1) v(xr.x2) i(v.xa.vib1)
 
+* The whole-circuit decks count bits and hold 10 mV bands, so they run at a relaxed tolerance with
+* KLU. XSPICE cuts trtol to 1 for its bridges, which triples the time points; xtrtol restores 7.
+.options reltol=1e-3 klu xtrtol=7
+
 .control
 set num_threads=1
 let period = 976.5625e-9
-tran 10n 25u
+tran 10n 21.5u
 
 let half = v(vdd)[0]/2
 meas tran ten when v(en)=$&half rise=1
@@ -33,14 +37,15 @@ let t_valid_us = (tdv - ten)*1e6
 
 * bias current at dv against its value at the end of the run
 meas tran ib_dv find i(v.xa.vib1) at=$&tdv
-meas tran ib_end avg i(v.xa.vib1) from=24u to=25u
+meas tran ib_end avg i(v.xa.vib1) from=20.5u to=21.5u
 let ibias_err_pct = 100*abs(ib_dv - ib_end)/abs(ib_end)
 
-* integrator outputs at dv against the settled reset level of the twin
+* integrator outputs at dv against the twin's, eight cycles later at the same clock phase
+let trest = tdv + 8*period
 meas tran x1_dv find v(xa.x1) at=$&tdv
 meas tran x2_dv find v(xa.x2) at=$&tdv
-meas tran x1_rest avg v(xr.x1) from=24u to=25u
-meas tran x2_rest avg v(xr.x2) from=24u to=25u
+meas tran x1_rest find v(xr.x1) at=$&trest
+meas tran x2_rest find v(xr.x2) at=$&trest
 let int1_dev_mv = 1e3*abs(x1_dv - x1_rest)
 let int2_dev_mv = 1e3*abs(x2_dv - x2_rest)
 print t_valid_us ibias_err_pct int1_dev_mv int2_dev_mv

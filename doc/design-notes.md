@@ -1,0 +1,65 @@
+# Design notes
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures are
+from schematic runs of `signoff sim signoff/cumbra.toml BENCH --corner CORNER`.
+
+## Op-amp
+
+**Power-down current of 11.5 uA.** The first cut clamped the shunt's gate to vss in power-down.
+The follower then conducted from the common source into that clamp, fed by the pull-ups on the load
+nodes. A switch in the shunt's source now breaks the path instead, and the op-amp draws 0.014 nA
+powered down at tt and 0.089 nA at ff_hot (opamp_dc).
+
+**Operating point failed at ss.** The quasi-floating gate's DC path was first one NMOS of L = 40 um,
+which the continuous models reject, and then one of L = 20 um, whose slow-corner bin has a negative
+pclm. The path is now a chain of five 0.42/8 devices in triode, about 0.2 us with the 0.4 pF
+coupling capacitor.
+
+**Pair-to-follower current ratio drifted with the corner.** The follower (6 um) and the pair
+(21 um) first sat in different width bins of the models, so the 3.5 ratio moved with the corner.
+Both are now built of the same 3 um finger, and every NMOS mirrored from the bias diode of the same
+2 um finger. A residual spread of 3.6 to 4.4 times the bias current remains.
+
+**Slew against phase margin.** The nulling resistor sets both. With 20 kohm the op-amp alone
+slewed 13.3 and 10.6 V/us but had 59.8 degrees of margin at tt and 56.5 at ff_hot. With 32 kohm it
+has 66 to 70 degrees and slews 9.1 and 7.5 V/us at tt (opamp_slew), which meets the specification's
+5 V/us but not the 10 V/us of the op-amp's own bench. The falling edge is the slow one at ss_cold
+(5.0 V/us), because the PMOS diode load has little headroom at 1.62 V and -40 C.
+
+**DC window bench held only the output.** With the kick applied, the pair's current had nowhere to
+go, so the bench now also holds the first stage's output at its rest value.
+
+## Clock generator, comparator and reference switch
+
+**Comparator decided +5 mV as 0.** The NAND SR latch loaded the two StrongARM outputs differently
+depending on q, since one series NMOS channel was formed and the other was not. Both outputs now
+drive identical inverters, and a NOR latch sits behind them.
+
+**Kickback offset.** A 2/0.15 pair with a strong tail decided in 0.3 ns, while a 4 mV kick on inp
+from its 2 kohm source was still decaying, which gave 2 to 4 mV of offset. A 1/0.15 pair with a
+0.42/1 tail integrates for about 2 ns, so the kick is now near 1 mV and +-1 mV is decided right at
+every corner (comparator).
+
+**Non-overlap out of its window.** gap12 was 16.5 ns at ss_cold with a 100 kohm comparator window,
+and gap21 was 2.5 ns at ff_hot. The window resistor is now 75 kohm and p1d's delay 53 kohm, and two
+0.42/1 inverters in the p2d feedback lengthen gap21 to 3.45 ns at ff_hot (clkgen).
+
+**Leakage of short PMOS devices.** A 0.15 um PMOS leaks 57 nA per um of width at ff_hot, against
+1.4 nA at 0.18 um and 0.002 nA at 0.25 um. Every logic PMOS that can sit off in power-down is
+0.25 um long, and the input inverters are 0.18 um.
+
+## Benches
+
+**Clock bench threshold.** The clkgen bench first took its 50 % level from v(p1d) at t = 0. At
+ss_cold the operating point left the latches midway, so false crossings appeared. The threshold now
+comes from the supply node.
+
+**Wake bench compared unlike quantities.** The integrator outputs at dv (the end of a phase 2) were
+held against the twin's average over a whole cycle, which includes the reset kicks of phase 2, so
+wake_int1 read 10.3 mV at tt. The twin is now read at the same clock phase eight cycles later, and
+the figure is 0.54 mV.
+
+**Whole-circuit runs too slow.** One clock cycle of one modulator took 2.7 s at reltol = 1e-4
+(wake at tt, 16 us in 86 s with two modulators). The whole-circuit decks count bits and hold 10 mV
+bands, so they run at reltol = 1e-3 with the KLU solver, which takes 1.45 s a cycle. The integ
+bench keeps 1e-4 for its 1 mV band.
