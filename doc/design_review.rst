@@ -96,14 +96,14 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - fails rows
      - rst_cmp resets the latch to q = 0 and holds the StrongARM's clock off inside the cell.
      - comparator: 0.09 nA in reset at tt, 0.31 nA at ff_hot, powered up with rst high. Row
-       pd_current: 2.4, 1.1 and 16.5 nA at tt, ss_cold and ff_hot.
+       pd_current: 2.4, 1.1 and 16.3 nA at tt, ss_cold and ff_hot.
      - met
    * - R9
      - The first decision after reset is a tie, and dout's first valid bit was stale.
      - fails rows
      - rst_int falls with dv, rst_cmp one cycle later, so the first bit fed back is a known 0.
      - mod counts the 128 bits from that bit on, and dout's 128 bits after dv give the same count
-       (26 of 128 at -0.6 FS, tt). Row function: 1.56 % FS at every corner.
+       (26 of 128 at -0.6 FS, tt). Row function: 1.56, 0.63 and 1.56 % FS at tt, ss_cold and ff_hot.
      - met; the logic bench that checks it on the model is later
    * - R10
      - The sequencer had no power-on reset, so a supply ramp with en high leaves it unknown.
@@ -128,6 +128,6 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - The clock generator rests in phase 1 when en is low, the op-amp outputs go to high
        impedance in power-down, and ipd_na sums the mean currents from the supply, vcm, vrefp,
        vrefn and vin.
-     - Row pd_current at ff_hot: 16.5 nA in all, of which 9.9 nA from the supply, 4.5 nA from vcm
+     - Row pd_current at ff_hot: 16.3 nA in all, of which 9.9 nA from the supply, 4.4 nA from vcm
        and 2.1 nA from vin (at +0.5 FS).
      - met

@@ -70,13 +70,13 @@ benches/.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| bitstream mean error, 128 bits at -0.6, +0.1, +0.5 FS | at most 3 % FS | 1.56 | 1.56 | 1.56 | mod |
+| bitstream mean error, 128 bits at -0.6, +0.1, +0.5 FS | at most 3 % FS | 1.56 | 0.63 | 1.56 | mod |
 | active supply current | at most 60 uA at tt | 26.9 | | | mod |
 | enable to data-valid | at most 10 us | 9.76 | 9.76 | 9.76 | wake |
-| bias current error at data-valid | at most 2 % | 0.02 | 0.03 | 0.01 | wake |
-| first-integrator output from its reset level at data-valid | at most 10 mV | 0.59 | 0.00 | 3.67 | wake |
-| second-integrator output from its reset level at data-valid | at most 10 mV | 0.66 | 0.01 | 4.14 | wake |
-| power-down current, supply, vcm, references and input | at most 200 nA | 2.4 | 1.1 | 16.5 | pd |
+| bias current error at data-valid | at most 2 % | 0.03 | 0.06 | 0.00 | wake |
+| first-integrator output from its reset level at data-valid | at most 10 mV | 0.20 | 0.13 | 3.55 | wake |
+| second-integrator output from its reset level at data-valid | at most 10 mV | 0.23 | 0.16 | 4.01 | wake |
+| power-down current, supply, vcm, references and input | at most 200 nA | 2.4 | 1.1 | 16.3 | pd |
 | bias current after a slow ramp over that after an en edge | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup |
 | first-integrator slew, rising | at least 5 V/us | 12.4 | 5.40 | 16.7 | integ |
 | first-integrator slew, falling | at least 5 V/us | 6.21 | **4.67** | 9.38 | integ |

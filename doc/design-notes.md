@@ -60,6 +60,10 @@ wake_int1 read 10.3 mV at tt. The twin is now read at the same clock phase eight
 the figure is 0.54 mV.
 
 **Whole-circuit runs too slow.** One clock cycle of one modulator took 2.7 s at reltol = 1e-4
-(wake at tt, 16 us in 86 s with two modulators). The whole-circuit decks count bits and hold 10 mV
-bands, so they run at reltol = 1e-3 with the KLU solver, which takes 1.45 s a cycle. The integ
-bench keeps 1e-4 for its 1 mV band.
+(wake at tt, 16 us with two modulators in 86 s), and mod still took 777 s at tt with
+reltol = 1e-3 and KLU.
+XSPICE lowers trtol from 7 to 1 when bridges are present, which roughly triples the time points.
+The whole-circuit decks now run with KLU and xtrtol = 7, and mod and pd also at reltol = 1e-3,
+which leaves the bit counts at tt unchanged (26, 70 and 95 of 128) and brings a cycle to about
+0.6 s. wake keeps reltol = 1e-4, because with both relaxations its int1_dev_mv read 5.95 mV at
+ff_hot against 3.26 mV at full accuracy. The integ bench has no bridges and keeps its defaults.
