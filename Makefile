@@ -40,14 +40,13 @@ tt: tools cosim
 test: tools cosim
 	@status=0; \
 	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1; \
-		code=$$?; \
-		cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
-		verdict=$$(tail -1 $(BUILD)/$$(basename $$config .toml).signoff.log); \
+		signoff run $$config 2>&1 | tee $(BUILD)/$$name.signoff.log; \
+		verdict=$$(tail -n 1 $(BUILD)/$$name.signoff.log); \
 		case "$$verdict" in \
-			"SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
-			*) echo "error: $$config ended with '$$verdict' (exit $$code)" >&2; status=1 ;; \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+			*) echo "error: $$config ended with: $$verdict" >&2; status=1 ;; \
 		esac; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \

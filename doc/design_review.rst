@@ -88,6 +88,8 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - beta from the real input capacitance (0.79 with the pair's 0.19 pF), phase margin aimed at
        65 to 70 degrees.
      - Row pm1: 71.2, 74.3 and 68.9 degrees at tt, ss_cold and ff_hot; pm2 at least 99.2.
+       opamp_fvf, a 1 uA step into the common source: the follower's loop settles to 0.1 mV in
+       31.5, 43.4 and 25.3 ns with 9.8, 6.5 and 10.9 % overshoot.
        Rows settle_rise and settle_fall: 172 and 193 ns at tt, 186 and 266 ns at ss_cold, where
        beta times GBW is 3.1 MHz (opamp_loop).
      - pending (settle_fall at ss_cold)
@@ -131,3 +133,82 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - Row pd_current at ff_hot: 16.3 nA in all, of which 9.9 nA from the supply, 4.4 nA from vcm
        and 2.1 nA from vin (at +0.5 FS).
      - met
+
+Block benches
+-------------
+
+These benches have no locked row. Each was run once at the three corners with
+``signoff sim signoff/cumbra.toml BENCH --corner CORNER``, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bias_corners
+     - bias current into an op-amp diode (uA)
+     - 1.00
+     - 0.74
+     - 1.32
+   * - bias_wake
+     - time to within 2 % after an en edge (us)
+     - 0.38
+     - 5.63
+     - 0.29
+   * - opamp_dc
+     - quiescent current (uA)
+     - 8.75
+     - 6.10
+     - 11.98
+   * - opamp_loop
+     - DC gain (dB), loop crossover in the first integrator (MHz), phase margin (deg)
+     - 81.4, 4.20, 67.9
+     - 79.7, 3.13, 69.7
+     - 81.6, 5.56, 66.3
+   * - opamp_slew
+     - settling to 1 mV of a 0.4 V step, rising and falling (ns)
+     - 206, 200
+     - 185, 274
+     - 173, 149
+   * - opamp_noise
+     - sampled thermal term referred to vin (uV)
+     - 13.3
+     - 10.7
+     - 15.9
+   * - clkgen
+     - p1 to p2 gap, p2 to p1 gap (ns)
+     - 8.87, 4.55
+     - 13.82, 6.69
+     - 6.45, 3.45
+   * - clkgen
+     - p1d and p2d delay after p1 and p2 (ns)
+     - 3.06, 3.12
+     - 4.51, 4.58
+     - 2.28, 2.33
+   * - clkgen
+     - pc rise to p2d rise (ns), active current (uA), power-down current (nA)
+     - 5.48, 2.00, 0.05
+     - 8.79, 1.75, 0.15
+     - 3.94, 2.28, 1.10
+   * - comparator
+     - decision time at 1 mV (ns), kickback (mV)
+     - 3.12, 0.98
+     - 5.37, 0.73
+     - 2.61, 1.20
+   * - refsw
+     - on-resistance to vrefp and vrefn (kohm)
+     - 0.55, 0.32
+     - 0.75, 0.51
+     - 0.44, 0.26
+   * - sw_ron
+     - worst on-resistance from 0.6 to 1.2 V (kohm)
+     - 0.21
+     - 2.27
+     - 0.11
+
+The bias takes 5.6 us to come within 2 % at ss_cold, against the 3 us that the wake budget gives
+it, but the row wake_bias still holds at 0.06 % at dv. The clock generator draws 2.0 uA at tt,
+against the 1.5 uA budgeted, which is the charge of about 1.1 pF of switch gates every cycle.
