@@ -51,4 +51,11 @@ XCX kick vdd sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
 XMNX kick nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS pb kick ks vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSE ks en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+Cwpb pb vss 6f
+Cwnb nb vss 5f
+Cwnr nr vss 3f
+Cwkick kick vss 1f
+Cwenb enb vss 1f
 .ends

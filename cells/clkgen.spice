@@ -154,4 +154,14 @@ XpcaP pc_pre a2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 
 XpcaN pc_pre a2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XpcP pc pc_pre vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XpcN pc pc_pre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* estimated wire loads
+Cwrequest1 request1 vss 2f
+Cwrequest2 request2 vss 2f
+Cwo1 o1 vss 2f
+Cwo2 o2 vss 2f
+Cwd1_rc d1_rc vss 1f
+Cwd2_rc d2_rc vss 1f
+Cwdc_rc dc_rc vss 1f
+Cwpc_pre pc_pre vss 1f
 .ends

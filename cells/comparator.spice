@@ -64,4 +64,16 @@ XqbP1 qb_mid q vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 p
 XqbP2 qb setp qb_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XqbN1 qb q vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XqbN2 qb setp vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* estimated wire loads
+Cwoutp outp vss 1.5f
+Cwoutn outn vss 1.5f
+Cwxp xp vss 1f
+Cwxn xn vss 1f
+Cwtail tail vss 1f
+Cwclock clock vss 2f
+Cwsetp setp vss 1f
+Cwsetn setn vss 1f
+Cwq q vss 2f
+Cwqb qb vss 2f
 .ends

@@ -39,4 +39,11 @@ XnoffN noff gn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 * The NMOS passes 0.5 V with 1.1 V of gate drive there.
 XSwP out gpb vrefp vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XSwN out gn vrefn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads
+Cwgpb gpb vss 3f
+Cwgn gn vss 2f
+Cwgnb gnb vss 1f
+Cwnoff noff vss 1f
+Cwqb qb vss 1f
 .ends
