@@ -15,6 +15,10 @@ vm2 ib2 l2 0
 xl1 l1 l1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2 l2 l2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Gear integration, since the trapezoidal rule leaves a point-to-point ringing of several percent
+* in the branch currents that would read as a slow settling.
+.options method=gear
+
 .save vm1#branch vm2#branch
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ Xc vin_c vrefp vrefn vcm clk en rst_int rst_cmp q_c vdd_c 0 cumbra
 Cwq_b q_b 0 5f
 Cwq_c q_c 0 5f
 
-.save v(dv) v(dout) v(q) v(q_b) v(q_c) v(vdd) v(vdd_b) v(xa.x1) v(xa.x2) i(vsupply) i(vsupply_b)
+.save v(dv) v(dout) v(q) v(q_b) v(q_c) v(vdd) i(vsupply_b)
 
 * The whole-circuit decks count bits and hold 10 mV bands, so they run at a relaxed tolerance with
 * KLU. XSPICE cuts trtol to 1 for its bridges, which triples the time points; xtrtol restores 7.
@@ -37,7 +37,7 @@ Cwq_c q_c 0 5f
 .control
 set num_threads=1
 let period = 976.5625e-9
-tran 10n 146.6u
+tran 10n 137.2u
 
 * count the 128 decisions that follow dv, the first of them the forced -1
 * Each window is one period long and starts 40 ns after a falling clock edge, when that cycle's

@@ -35,8 +35,9 @@ meas tran ten when v(en)=$&half rise=1
 meas tran tdv when v(dv)=$&half rise=1
 let t_valid_us = (tdv - ten)*1e6
 
-* bias current at dv against its value at the end of the run
-meas tran ib_dv find i(v.xa.vib1) at=$&tdv
+* bias current over the 100 ns before dv against its value at the end of the run
+let ib_from = tdv - 100e-9
+meas tran ib_dv avg i(v.xa.vib1) from=$&ib_from to=$&tdv
 meas tran ib_end avg i(v.xa.vib1) from=20.5u to=21.5u
 let ibias_err_pct = 100*abs(ib_dv - ib_end)/abs(ib_end)
 

@@ -46,7 +46,7 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
        times its tt current there.
      - fails rows
      - Iq budgeted at ff_hot, about 8.5 uA at tt, every op-amp current mirrored from the bias.
-     - bias_corners: 1.00, 0.74 and 1.32 uA at tt, ss_cold and ff_hot. Row iq: 7.48, 5.15 and
+     - bias_corners: 1.00, 0.74 and 1.32 uA at tt, ss_cold and ff_hot. Row iq: 7.47, 5.15 and
        10.34 uA. Row iq_mismatch (10 samples at tt): 6.72 to 8.71 uA.
      - met
    * - R3
@@ -72,7 +72,7 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
        PMOS pseudo-resistors for its DC level, so it moves at once on both edges.
      - opamp_slew (op-amp alone, only inn stepping): 9.1 and 7.5 V/us at tt, 5.2 and 5.0 at
        ss_cold, 18.4 and 11.8 at ff_hot (rise and fall), short of the bench's own 10 V/us.
-       Rows slew_rise and slew_fall: 12.4 and 6.2 V/us at tt, 5.4 and 4.67 at ss_cold.
+       Rows slew_rise and slew_fall: 12.6 and 6.4 V/us at tt, 5.5 and 4.78 at ss_cold.
      - pending (slew_fall at ss_cold)
    * - R6
      - The noise budget missed the op-amp's sampled thermal noise and was written at 27 C.
@@ -87,10 +87,10 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - fails rows
      - beta from the real input capacitance (0.79 with the pair's 0.19 pF), phase margin aimed at
        65 to 70 degrees.
-     - Row pm1: 71.2, 74.3 and 68.9 degrees at tt, ss_cold and ff_hot; pm2 at least 99.2.
+     - Row pm1: 70.8, 74.0 and 68.4 degrees at tt, ss_cold and ff_hot; pm2 at least 99.1.
        opamp_fvf, a 1 uA step into the common source: the follower's loop settles to 0.1 mV in
-       31.5, 43.4 and 25.3 ns with 9.8, 6.5 and 10.9 % overshoot.
-       Rows settle_rise and settle_fall: 172 and 193 ns at tt, 186 and 266 ns at ss_cold, where
+       32.6, 44.6 and 26.1 ns with 9.0, 5.8 and 10.1 % overshoot.
+       Rows settle_rise and settle_fall: 176 and 193 ns at tt, 184 and 267 ns at ss_cold, where
        beta times GBW is 3.1 MHz (opamp_loop).
      - pending (settle_fall at ss_cold)
    * - R8
@@ -98,7 +98,7 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - fails rows
      - rst_cmp resets the latch to q = 0 and holds the StrongARM's clock off inside the cell.
      - comparator: 0.09 nA in reset at tt, 0.31 nA at ff_hot, powered up with rst high. Row
-       pd_current: 2.4, 1.1 and 16.3 nA at tt, ss_cold and ff_hot.
+       pd_current: 2.4, 1.1 and 16.4 nA at tt, ss_cold and ff_hot.
      - met
    * - R9
      - The first decision after reset is a tie, and dout's first valid bit was stale.
@@ -120,9 +120,9 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - The whole-circuit decks run at reltol = 1e-3 with KLU and xtrtol = 7, and the planted fault
        is aimed at the startup bench, a 2 s run.
      - One clock cycle of one modulator costs about 0.6 s of ngspice (wake at tt, 16 us with two
-       modulators in 18.7 s). mod at tt took 313 s with other runs sharing the machine. The CI
-       time is given in the README.
-     - met within 5 minutes per bench and corner on an unloaded machine
+       modulators in 18.7 s). In CI on 8 cores mod takes CI_MOD s a corner, wake 60 s, integ
+       45 s, and the whole of .ci/run CI_TOTAL s.
+     - CI_STATE
    * - I4-1
      - Power-down current drawn from vcm through the switch wells, and from the references and
        the input, is not metered, and a resting phase 2 or a grounded op-amp output would draw it.
@@ -130,7 +130,7 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - The clock generator rests in phase 1 when en is low, the op-amp outputs go to high
        impedance in power-down, and ipd_na sums the mean currents from the supply, vcm, vrefp,
        vrefn and vin.
-     - Row pd_current at ff_hot: 16.3 nA in all, of which 9.9 nA from the supply, 4.4 nA from vcm
+     - Row pd_current at ff_hot: 16.4 nA in all, of which 9.9 nA from the supply, 4.4 nA from vcm
        and 2.1 nA from vin (at +0.5 FS).
      - met
 
@@ -155,9 +155,9 @@ These benches have no locked row. Each was run once at the three corners with
      - 1.32
    * - bias_wake
      - time to within 2 % after an en edge (us)
-     - 0.38
-     - 5.63
-     - 0.29
+     - 0.55
+     - 0.62
+     - 0.50
    * - opamp_dc
      - quiescent current (uA)
      - 8.75
@@ -165,14 +165,14 @@ These benches have no locked row. Each was run once at the three corners with
      - 11.98
    * - opamp_loop
      - DC gain (dB), loop crossover in the first integrator (MHz), phase margin (deg)
-     - 81.4, 4.20, 67.9
-     - 79.7, 3.13, 69.7
-     - 81.6, 5.56, 66.3
+     - 81.4, 4.19, 67.5
+     - 79.7, 3.12, 69.4
+     - 81.6, 5.54, 65.8
    * - opamp_slew
      - settling to 1 mV of a 0.4 V step, rising and falling (ns)
-     - 206, 200
-     - 185, 274
-     - 173, 149
+     - 207, 200
+     - 184, 273
+     - 172, 148
    * - opamp_noise
      - sampled thermal term referred to vin (uV)
      - 13.3
@@ -180,24 +180,24 @@ These benches have no locked row. Each was run once at the three corners with
      - 15.9
    * - clkgen
      - p1 to p2 gap, p2 to p1 gap (ns)
-     - 8.87, 4.55
-     - 13.82, 6.69
-     - 6.45, 3.45
+     - 9.01, 4.63
+     - 14.01, 6.81
+     - 6.57, 3.50
    * - clkgen
      - p1d and p2d delay after p1 and p2 (ns)
-     - 3.06, 3.12
-     - 4.51, 4.58
-     - 2.28, 2.33
+     - 3.13, 3.19
+     - 4.60, 4.69
+     - 2.33, 2.38
    * - clkgen
      - pc rise to p2d rise (ns), active current (uA), power-down current (nA)
-     - 5.48, 2.00, 0.05
-     - 8.79, 1.75, 0.15
-     - 3.94, 2.28, 1.10
+     - 5.55, 2.02, 0.05
+     - 8.88, 1.77, 0.15
+     - 4.00, 2.31, 1.09
    * - comparator
      - decision time at 1 mV (ns), kickback (mV)
-     - 3.12, 0.98
-     - 5.37, 0.73
-     - 2.61, 1.20
+     - 3.79, 0.81
+     - 6.39, 0.58
+     - 3.00, 1.04
    * - refsw
      - on-resistance to vrefp and vrefn (kohm)
      - 0.55, 0.32
@@ -209,6 +209,7 @@ These benches have no locked row. Each was run once at the three corners with
      - 2.27
      - 0.11
 
-The bias takes 5.6 us to come within 2 % at ss_cold, against the 3 us that the wake budget gives
-it, but the row wake_bias still holds at 0.06 % at dv. The clock generator draws 2.0 uA at tt,
-against the 1.5 uA budgeted, which is the charge of about 1.1 pF of switch gates every cycle.
+The clock generator draws 2.0 uA at tt,
+against the 1.5 uA budgeted, which is the charge of about 1.1 pF of switch gates every cycle. The
+comparator decides a 1 mV input 1.0 ns before p2d rises at ff_hot and 1.8 ns before at tt, which
+is the thinnest timing margin of the loop.

@@ -73,26 +73,28 @@ benches/.
 | bitstream mean error, 128 bits at -0.6, +0.1, +0.5 FS | at most 3 % FS | 1.56 | 0.63 | 1.56 | mod |
 | active supply current | at most 60 uA at tt | 26.9 | | | mod |
 | enable to data-valid | at most 10 us | 9.76 | 9.76 | 9.76 | wake |
-| bias current error at data-valid | at most 2 % | 0.03 | 0.06 | 0.00 | wake |
-| first-integrator output from its reset level at data-valid | at most 10 mV | 0.20 | 0.13 | 3.55 | wake |
-| second-integrator output from its reset level at data-valid | at most 10 mV | 0.23 | 0.16 | 4.01 | wake |
-| power-down current, supply, vcm, references and input | at most 200 nA | 2.4 | 1.1 | 16.3 | pd |
+| bias current error at data-valid | at most 2 % | < 0.01 | < 0.01 | < 0.01 | wake |
+| first-integrator output from its reset level at data-valid | at most 10 mV | 0.18 | 0.15 | 3.15 | wake |
+| second-integrator output from its reset level at data-valid | at most 10 mV | 0.20 | 0.18 | 3.55 | wake |
+| power-down current, supply, vcm, references and input | at most 200 nA | 2.4 | 1.1 | 16.4 | pd |
 | bias current after a slow ramp over that after an en edge | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup |
-| first-integrator slew, rising | at least 5 V/us | 12.4 | 5.40 | 16.7 | integ |
-| first-integrator slew, falling | at least 5 V/us | 6.21 | **4.67** | 9.38 | integ |
-| settling to 1 mV of a 0.4 V step, rising | at most 250 ns | 172 | 186 | 139 | integ |
-| settling to 1 mV of a 0.4 V step, falling | at most 250 ns | 193 | **266** | 144 | integ |
-| op-amp quiescent current | at most 12 uA | 7.48 | 5.15 | 10.34 | integ |
+| first-integrator slew, rising | at least 5 V/us | 12.6 | 5.46 | 16.6 | integ |
+| first-integrator slew, falling | at least 5 V/us | 6.37 | **4.78** | 9.83 | integ |
+| settling to 1 mV of a 0.4 V step, rising | at most 250 ns | 176 | 184 | 140 | integ |
+| settling to 1 mV of a 0.4 V step, falling | at most 250 ns | 193 | **267** | 143 | integ |
+| op-amp quiescent current | at most 12 uA | 7.47 | 5.15 | 10.34 | integ |
 | op-amp quiescent current, 10 mismatch samples at tt | at most 12 uA | 8.71 (worst) | | | integ |
-| phase margin, first integrator | at least 60 deg | 71.2 | 74.3 | 68.9 | pm |
-| phase margin, second integrator | at least 60 deg | 99.2 | 99.5 | 99.3 | pm |
+| phase margin, first integrator | at least 60 deg | 70.8 | 74.0 | 68.4 | pm |
+| phase margin, second integrator | at least 60 deg | 99.1 | 99.3 | 99.1 | pm |
 | in-band op-amp noise, 20 Hz to 4 kHz, input-referred | 4 uV budgeted | 17.7 | 16.8 | 18.6 | opamp_noise |
 
 The two figures in bold miss the specification at ss_cold and stand in signoff/pending. The SNDR
 (model), the model's agreement with the transistors, the logic bench and the sequencer's flow are
 not built yet, so those rows are pending too. The wake-up stretch row of 5 us is printed as unmet,
-since eight wake cycles give 9.76 us. One clock cycle of one modulator costs about 0.6 s of ngspice,
-and the mod bench at tt took 313 s while other runs shared the machine.
+since eight wake cycles give 9.76 us.
+
+One clock cycle of one modulator costs about 0.6 s of ngspice. In CI on 8 cores the mod bench is
+the longest run at CI_MOD s a corner, and the whole of `.ci/run` takes CI_TOTAL s.
 
 Figures that miss are listed with their reasons in signoff/pending, and the op-amp's and the
 switches' own benches are summarized in doc/design_review.rst.

@@ -67,3 +67,10 @@ The whole-circuit decks now run with KLU and xtrtol = 7, and mod and pd also at 
 which leaves the bit counts at tt unchanged (26, 70 and 95 of 128) and brings a cycle to about
 0.6 s. wake keeps reltol = 1e-4, because with both relaxations its int1_dev_mv read 5.95 mV at
 ff_hot against 3.26 mV at full accuracy. The integ bench has no bridges and keeps its defaults.
+
+**Trapezoidal ringing read as slow bias settling.** bias_wake first read 6.9 us to the 2 % band at
+ss_cold and 4.8 us at ff_hot. The bias's nodes had settled within 0.5 us, but its branch current
+alternated by about 10 % from one time point to the next, the ringing that the trapezoidal rule
+leaves on a current into a capacitive node, and it decayed only slowly. The bench now integrates
+with Gear's method and reads 0.62 us at ss_cold. The wake bench takes the bias current at dv as
+its mean over the last 100 ns instead of a single point.
