@@ -117,12 +117,14 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
    * - R11
      - Whole-circuit runs dominate CI.
      - CI time
-     - The whole-circuit decks run at reltol = 1e-3 with KLU and xtrtol = 7, and the planted fault
-       is aimed at the startup bench, a 2 s run.
+     - The whole-circuit decks run with KLU and xtrtol = 7 (mod and pd also at reltol = 1e-3),
+       mod stops 0.8 us after its last bit, and the planted fault is aimed at the startup bench, a
+       2 s run.
      - One clock cycle of one modulator costs about 0.6 s of ngspice (wake at tt, 16 us with two
-       modulators in 18.7 s). In CI on 8 cores mod takes CI_MOD s a corner, wake 60 s, integ
-       45 s, and the whole of .ci/run CI_TOTAL s.
-     - CI_STATE
+       modulators in 18.7 s). In CI on 8 cores mod takes 307 to 317 s a corner, wake 60 s, integ
+       45 s, and the whole of .ci/run 433 s on a clean clone.
+     - open: mod is 7 to 17 s over the 5 minutes a bench and corner may take; CI is well within
+       its 30 minutes
    * - I4-1
      - Power-down current drawn from vcm through the switch wells, and from the references and
        the input, is not metered, and a resting phase 2 or a grounded op-amp output would draw it.

@@ -66,7 +66,8 @@ and the first valid bit of dout is that bit. dout is q retimed on the rising edg
 Every figure below is from a schematic simulation in ngspice (no block is drawn yet), at the
 specification's corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
 high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Each figure names its bench in
-benches/.
+benches/. The rows with a limit are from the `signoff run` that `.ci/run` makes on a clean clone,
+and the noise row is from `signoff sim signoff/cumbra.toml opamp_noise` at each corner.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -94,7 +95,8 @@ not built yet, so those rows are pending too. The wake-up stretch row of 5 us is
 since eight wake cycles give 9.76 us.
 
 One clock cycle of one modulator costs about 0.6 s of ngspice. In CI on 8 cores the mod bench is
-the longest run at CI_MOD s a corner, and the whole of `.ci/run` takes CI_TOTAL s.
+the longest run at 307 to 317 s a corner, just over the 5 minutes budgeted for one bench at one corner, and
+the whole of `.ci/run` takes 433 s.
 
 Figures that miss are listed with their reasons in signoff/pending, and the op-amp's and the
 switches' own benches are summarized in doc/design_review.rst.
