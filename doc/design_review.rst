@@ -70,8 +70,8 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - fails rows
      - The detector is two 0.15 pF MIM capacitors from inp and inn to the follower's gate, with
        PMOS pseudo-resistors for its DC level, so it moves at once on both edges.
-     - opamp_slew (op-amp alone, only inn stepping): 9.1 and 7.5 V/us at tt, 5.2 and 5.0 at
-       ss_cold, 18.4 and 11.8 at ff_hot (rise and fall), short of the bench's own 10 V/us.
+     - opamp_slew (op-amp alone, only inn stepping): 9.4 and 7.7 V/us at tt, 5.2 and 5.1 at
+       ss_cold, 18.7 and 12.2 at ff_hot (rise and fall), short of the bench's own 10 V/us.
        Rows slew_rise and slew_fall: 12.6 and 6.4 V/us at tt, 5.5 and 4.78 at ss_cold.
      - pending (slew_fall at ss_cold)
    * - R6
