@@ -23,6 +23,8 @@ Vreset rst_n_src 0 pwl(0 0 300n 0 302n {vdd})
 Rreset rst_n_src rst_n 1k
 
 * sequencer, co-simulated through Verilator
+* XSPICE cuts trtol to 1 when bridges are present, which triples the time points; xtrtol restores 7.
+.options klu xtrtol=7
 Abridge_in [rst_n en clk q] [rst_n_d en_d clk_d q_d] bridge_in
 .model bridge_in adc_bridge in_low={vdd/3} in_high={2*vdd/3} rise_delay=0.5n fall_delay=0.5n
 Asequencer [rst_n_d en_d clk_d q_d] [rst_int_d rst_cmp_d dv_d dout_d] sequencer_model

@@ -30,9 +30,8 @@ Cwq_c q_c 0 5f
 
 .save v(dv) v(dout) v(q) v(q_b) v(q_c) v(vdd) i(vsupply_b)
 
-* The whole-circuit decks count bits and hold 10 mV bands, so they run at a relaxed tolerance with
-* KLU. XSPICE cuts trtol to 1 for its bridges, which triples the time points; xtrtol restores 7.
-.options reltol=1e-3 klu xtrtol=7
+* relaxed tolerance, since this deck counts bits and averages currents
+.options reltol=1e-3
 
 .control
 set num_threads=1

@@ -14,9 +14,8 @@ Xa vin vrefp vrefn vcm clk en rst_int rst_cmp q vdd 0 cumbra
 
 .save v(en) v(dv) v(xa.x1) v(xa.x2) i(vsupply) i(vcm) i(vrefp) i(vrefn) i(vin)
 
-* The whole-circuit decks count bits and hold 10 mV bands, so they run at a relaxed tolerance with
-* KLU. XSPICE cuts trtol to 1 for its bridges, which triples the time points; xtrtol restores 7.
-.options reltol=1e-3 klu xtrtol=7
+* relaxed tolerance, since this deck counts bits and averages currents
+.options reltol=1e-3
 
 .control
 set num_threads=1

@@ -21,9 +21,7 @@ Cwq_r q_r 0 5f
 
 .save v(dv) v(en) v(vdd) v(xa.x1) v(xa.x2) v(xr.x1) v(xr.x2) i(v.xa.vib1)
 
-* XSPICE cuts trtol to 1 for its bridges, which triples the time points; xtrtol restores 7. The
-* tolerance stays at 1e-4, since at 1e-3 the output deviations read up to 2.7 mV high.
-.options klu xtrtol=7
+* The tolerance stays at 1e-4 here, since at 1e-3 the output deviations read up to 2.7 mV high.
 
 .control
 set num_threads=1

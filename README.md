@@ -2,8 +2,9 @@
 
 Cumbra is a second-order, single-bit, switched-capacitor delta-sigma modulator for the microphone
 channel of a voice codec on SKY130. It is clocked at 1.024 MHz, which gives an oversampling ratio
-of 128 over a 4 kHz band, and it targets 80 dB SNDR in that band. The analog part draws about
-27 uA, is power-gated between voice frames and raises data-valid within ten clock cycles of enable.
+of 128 over a 4 kHz band, and it targets 80 dB SNDR in that band. The analog part draws 26.9 uA
+(mod bench, schematic, tt), is power-gated between voice frames and raises data-valid within ten
+clock cycles of enable.
 
 Both integrator op-amps are two-stage amplifiers with a class AB input stage, after "A new class
 AB differential input stage for implementation of low-voltage high slew rate op-amps and linear
