@@ -121,10 +121,10 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
        mod stops 0.8 us after its last bit, and the planted fault is aimed at the startup bench, a
        2 s run.
      - One clock cycle of one modulator costs about 0.6 s of ngspice (wake at tt, 16 us with two
-       modulators in 18.7 s). In CI on 8 cores mod takes 307 to 317 s a corner, wake 60 s, integ
-       45 s, and the whole of .ci/run 433 s on a clean clone.
-     - open: mod is 7 to 17 s over the 5 minutes a bench and corner may take; CI is well within
-       its 30 minutes
+       modulators in 18.7 s). In the last CI run on 8 cores, on a clean clone, mod took 254 to
+       258 s a corner, wake 60 s, integ 45 s, and the whole of .ci/run 369 s. An earlier run,
+       with mod 10 us longer, took 307 to 317 s a corner.
+     - met in the last run, with little margin under the 5 minutes a bench and corner may take
    * - I4-1
      - Power-down current drawn from vcm through the switch wells, and from the references and
        the input, is not metered, and a resting phase 2 or a grounded op-amp output would draw it.

@@ -95,9 +95,9 @@ The two figures in bold miss the specification at ss_cold and stand in signoff/p
 not built yet, so those rows are pending too. The wake-up stretch row of 5 us is printed as unmet,
 since eight wake cycles give 9.76 us.
 
-One clock cycle of one modulator costs about 0.6 s of ngspice. In CI on 8 cores the mod bench is
-the longest run at 307 to 317 s a corner, just over the 5 minutes budgeted for one bench at one corner, and
-the whole of `.ci/run` takes 433 s.
+One clock cycle of one modulator costs about 0.6 s of ngspice. In the last CI run on 8 cores the
+mod bench was the longest run at 254 to 258 s a corner, and the whole of `.ci/run` took 369 s. An
+earlier run on the same 8 cores, with the mod deck 10 us longer, took 307 to 317 s a corner.
 
 Figures that miss are listed with their reasons in signoff/pending, and the op-amp's and the
 switches' own benches are summarized in doc/design_review.rst.
