@@ -122,7 +122,7 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
        2 s run.
      - One clock cycle of one modulator costs about 0.6 s of ngspice (wake at tt, 16 us with two
        modulators in 18.7 s). In the last CI run on 8 cores, on a clean clone, mod took 254 to
-       258 s a corner, wake 60 s, integ 45 s, and the whole of .ci/run 369 s. An earlier run,
+       258 s a corner, wake 54 to 57 s, integ 44 to 45 s, and the whole of .ci/run 369 s. An earlier run,
        with mod 10 us longer, took 307 to 317 s a corner.
      - met in the last run, with little margin under the 5 minutes a bench and corner may take
    * - I4-1
