@@ -1,4 +1,5 @@
-Cumbra integrator loop gains in phase 2
+Cumbra integrator loop gains in both phases
+.include ../circuits/integrator.spice
 
 * supplies, common mode and references through their source impedances
 Vsupply vdd_src 0 {vdd}
@@ -13,80 +14,56 @@ Vrefn vrefn_src 0 {vrefn}
 Rrefn vrefn_src vrefn 50
 Crefn vrefn 0 100p
 
-* switch gates held in phase 2, reset off, q low
+* phase levels, phase 2 first; the control block swaps them for phase 1
+Vphase2 level2 0 {vdd}
+Vphase1 level1 0 0
+Rp2 level2 p2 1k
+Rp2d level2 p2d 1k
+Rp1b level2 p1b 1k
+Rp1db level2 p1db 1k
+Rp1 level1 p1 1k
+Rp1d level1 p1d 1k
+Rp2b level1 p2b 1k
+Rp2db level1 p2db 1k
+
+* reset off, enabled, q low
 Vhigh high 0 {vdd}
-Rp2 high p2 1k
-Rp2d high p2d 1k
-Rp1b high p1b 1k
-Rp1db high p1db 1k
+Vlow low 0 0
 Rrstb high rstb 1k
 Ren high en 1k
-Vlow low 0 0
-Rp1 low p1 1k
-Rp1d low p1d 1k
-Rp2b low p2b 1k
-Rp2db low p2db 1k
 Rrst low rst 1k
 Rpd low pd 1k
 Rq low q 1k
 
 Xbias ib1 ib2 en vdd 0 bias
 
-* first integrator, the loop opened at the op-amp's inverting input
-XCs1 top1 bot1 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
-XCi1a inn1 out1 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
-XCi1b inn1 out1 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
-XCi1c inn1 out1 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
-XCi1d inn1 out1 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
-Xref1 vrefp vrefn q p2d bot1 vdd 0 refsw
-Xsin1 bot1 vcm p1d p1db vcm vdd 0 sw
-Xstop11 top1 vcm p1 p1b vcm vdd 0 sw
-Xstop21 top1 inn1 p2 p2b vcm vdd 0 sw
-Xsrst1 out1 inn1 rst rstb vcm vdd 0 sw
-Cwtop1 top1 0 10f
-Cwbot1 bot1 0 15f
-Cwinn1 inn1 0 10f
-Cwout1 out1 0 35f
-Rdc1 out1 inn1 1e12
+* first integrator, the loop opened at its op-amp's inverting input
+Xnet1 vcm vcm vrefp vrefn q inn1 x1 p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 integrator1_net
+Rdc1 x1 inn1 1e12
 Vinj1 amp1 inn1 dc 0 ac 1
-Xamp1 vcm amp1 out1 ib1 pd vdd 0 opamp
+Xamp1 vcm amp1 x1 ib1 pd vdd 0 opamp
+Cwx1 x1 0 15f
 
-* its load in phase 2, the second integrator's open sampling switch and Cs2a
-Xsxa out1 bota_load p1d p1db vcm vdd 0 sw
-XCs2a_load bota_load vcm sky130_fd_pr__cap_mim_m3_1 W=10.98 L=10.98 MF=1
-
-* second integrator, opened the same way
-XCs2a1 top2 bota sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
-XCs2a2 top2 bota sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
-XCs2b top2 botb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
-XCi2a inn2 out2 sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
-XCi2b inn2 out2 sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
-XCi2c inn2 out2 sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
-XCi2d inn2 out2 sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
-Xsxa2 bota vcm p1d p1db vcm vdd 0 sw
-Xsva2 bota vcm p2d p2db vcm vdd 0 sw
-Xsvb2 botb vcm p1d p1db vcm vdd 0 sw
-Xref2 vrefp vrefn q p2d botb vdd 0 refsw
-Xstop12 top2 vcm p1 p1b vcm vdd 0 sw
-Xstop22 top2 inn2 p2 p2b vcm vdd 0 sw
-Xsrst2 out2 inn2 rst rstb vcm vdd 0 sw
-Cwtop2 top2 0 5f
-Cwbota bota 0 5f
-Cwbotb botb 0 5f
-Cwinn2 inn2 0 8f
-Cwout2 out2 0 30f
-Rdc2 out2 inn2 1e12
+* second integrator, loaded by the first through its own sampling switch
+Xnet2 x1 vcm vrefp vrefn q inn2 x2 p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 integrator2_net
+Rdc2 x2 inn2 1e12
 Vinj2 amp2 inn2 dc 0 ac 1
-Xamp2 vcm amp2 out2 ib2 pd vdd 0 opamp
+Xamp2 vcm amp2 x2 ib2 pd vdd 0 opamp2
+Cwx2 x2 0 15f
 
-* its load, the comparator held in reset
-Xcmp out2 vcm low high qc qcb vdd 0 comparator
+* comparator as the second integrator's load, held in reset
+Xcmp x2 vcm low high qc qcb vdd 0 comparator
 
 .control
 set num_threads=1
-ac dec 40 10 1g
 
-* loop gain T = -v(network side)/v(op-amp side) at each break
+* supply level, for the phase swap below
+op
+let vsupply = v(level2)
+set supply = "$&vsupply"
+
+* phase 2, integrating
+ac dec 40 10 1g
 let t1 = -v(inn1)/v(amp1)
 let t2 = -v(inn2)/v(amp2)
 let t1_db = db(t1)
@@ -104,5 +81,26 @@ let ugf1_mhz = ugf1/1e6
 let ugf2_mhz = ugf2/1e6
 let t1_100hz_db = a1_low
 print pm1_deg pm2_deg ugf1_mhz ugf2_mhz t1_100hz_db
+
+* swap the phase levels for phase 1, holding
+alter vphase2 dc = 0
+alter vphase1 dc = $supply
+
+ac dec 40 10 1g
+let h1 = -v(inn1)/v(amp1)
+let h2 = -v(inn2)/v(amp2)
+let h1_db = db(h1)
+let h2_db = db(h2)
+let h1_ph = 180/pi*cph(h1)
+let h2_ph = 180/pi*cph(h2)
+meas ac ugfh1 when h1_db=0 fall=1
+meas ac ugfh2 when h2_db=0 fall=1
+meas ac phh1 find h1_ph at=$&ugfh1
+meas ac phh2 find h2_ph at=$&ugfh2
+let pm1_hold_deg = 180 + phh1
+let pm2_hold_deg = 180 + phh2
+let ugf1_hold_mhz = ugfh1/1e6
+let ugf2_hold_mhz = ugfh2/1e6
+print pm1_hold_deg pm2_hold_deg ugf1_hold_mhz ugf2_hold_mhz
 .endc
 .end

@@ -2,17 +2,29 @@
 
 * First integrator: Cs1 shared by the input and the DAC
 .subckt integrator1 vin vcm vrefp vrefn q out p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib pd vdd vss
+Xnet vin vcm vrefp vrefn q inn out p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss integrator1_net
+Xamp vcm inn out ib pd vdd vss opamp
+.ends
+
+* First integrator from Cs1's bottom plate on, which the integ bench drives directly
+.subckt integrator1_core bot vcm out p1 p1b p2 p2b rst rstb ib pd vdd vss
+Xsum bot vcm inn out p1 p1b p2 p2b rst rstb vdd vss integrator1_sum
+Xamp vcm inn out ib pd vdd vss opamp
+.ends
+
+* First integrator's network, without the op-amp
+.subckt integrator1_net vin vcm vrefp vrefn q inn out p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
 
 * bottom plate: vin in phase 1, reference in phase 2
 Xsin bot vin p1d p1db vcm vdd vss sw
 Xref vrefp vrefn q p2d bot vdd vss refsw
 Cwbot bot vss 15f
 
-Xcore bot vcm out p1 p1b p2 p2b rst rstb ib pd vdd vss integrator1_core
+Xsum bot vcm inn out p1 p1b p2 p2b rst rstb vdd vss integrator1_sum
 .ends
 
-* First integrator from Cs1's bottom plate on, which the integ bench drives directly
-.subckt integrator1_core bot vcm out p1 p1b p2 p2b rst rstb ib pd vdd vss
+* Cs1 and Ci1 with their top-plate and reset switches
+.subckt integrator1_sum bot vcm inn out p1 p1b p2 p2b rst rstb vdd vss
 
 * sampling capacitor, one 1.5 pF unit with its top plate on the summing side
 XCs1 top bot sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
@@ -30,8 +42,6 @@ Xstop2 top inn p2 p2b vcm vdd vss sw
 * reset across Ci
 Xsrst out inn rst rstb vcm vdd vss sw
 
-Xamp vcm inn out ib pd vdd vss opamp
-
 * estimated wire loads
 Cwtop top vss 10f
 Cwinn inn vss 10f
@@ -40,6 +50,12 @@ Cwout out vss 20f
 
 * Second integrator: Cs2a samples x1, Cs2b carries the DAC alone
 .subckt integrator2 x1 vcm vrefp vrefn q out p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib pd vdd vss
+Xnet x1 vcm vrefp vrefn q inn out p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss integrator2_net
+Xamp vcm inn out ib pd vdd vss opamp2
+.ends
+
+* Second integrator's network, without the op-amp
+.subckt integrator2_net x1 vcm vrefp vrefn q inn out p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
 
 * capacitors in 0.125 pF units: Cs2a two, Cs2b one, Ci2 four
 XCs2a1 top bota sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
@@ -64,8 +80,6 @@ Xstop2 top inn p2 p2b vcm vdd vss sw
 
 * reset across Ci
 Xsrst out inn rst rstb vcm vdd vss sw
-
-Xamp vcm inn out ib pd vdd vss opamp
 
 * estimated wire loads
 Cwtop top vss 5f
