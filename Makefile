@@ -6,7 +6,7 @@ COSIM := $(BUILD)/cosim/sequencer_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tools cosim tt test clean
+.PHONY: all tools cosim tt unit test tone clean
 
 all: cosim
 
@@ -36,8 +36,13 @@ tt: tools cosim
 	signoff sim signoff/cumbra.toml wake --corner tt
 	signoff sim signoff/cumbra.toml pd --corner tt
 
+# test the SNDR measurement
+unit:
+	@python3 -c "import numpy" 2>/dev/null || { echo "error: python3 has no numpy" >&2; exit 1; }
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
 # sign off every configuration, then list what is still open
-test: tools cosim
+test: tools cosim unit
 	@status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

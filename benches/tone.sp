@@ -1,0 +1,37 @@
+Cumbra modulator with a -3 dBFS tone
+.include harness.spice
+.include ../circuits/integrator.spice
+.include ../circuits/cumbra.spice
+
+* 1 kHz at -3 dBFS, coherent with 8192 decisions
+.param tone=1000 amplitude={0.4*0.70795}
+
+* enable just after a rising clock edge
+Venable en_src 0 pwl(0 0 {100n+tclk+5n} 0 {100n+tclk+7n} {vdd})
+Renable en_src en 1k
+
+Vin vin_src 0 sin({vcm} {amplitude} {tone} 0 0 0)
+Rin vin_src vin 1k
+Xa vin vrefp vrefn vcm clk en rst_int rst_cmp q vdd 0 cumbra
+
+.save v(dv) v(q) v(vdd)
+
+* relaxed tolerance, as in the mod bench, since this deck records bits
+.options reltol=1e-3
+
+.control
+set num_threads=1
+let period = 976.5625e-9
+let cycles = 8192
+let tstop = 12e-6 + (cycles + 2)*period
+tran 10n $&tstop
+
+* dv, the supply and the record's length for the script that reads the bits
+let half = v(vdd)[0]/2
+meas tran tdv when v(dv)=$&half rise=1
+let rail = v(vdd)[0]
+let tone_hz = 1000
+print tdv rail cycles tone_hz period
+wrdata tone.dat v(q)
+.endc
+.end
