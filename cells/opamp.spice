@@ -66,14 +66,4 @@ XMDP pb pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.121
 XMDA a pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDX x pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-Cws s vss 5f
-Cwa a vss 3f
-Cwx x vss 5f
-Cwgn gn vss 3f
-Cwgc gc vss 3f
-Cwd d vss 2f
-Cwpb pb vss 2f
-Cwib ib vss 3f
-Cwcz cz vss 2f
 .ends
