@@ -3,12 +3,14 @@
 ROOT := $(abspath .)
 BUILD := $(ROOT)/build
 COSIM := $(BUILD)/cosim/sequencer_cosim.so
+GDS := $(BUILD)/gds/opamp.gds
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tools cosim tt test clean
+.PHONY: all tools cosim gds tt test clean
 
-all: cosim
+all: cosim gds
 
 # check the tools before anything runs
 tools:
@@ -29,6 +31,22 @@ $(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.sv | tools
 	ln -s $(ROOT)/rtl/sequencer.sv $(BUILD)/cosim/sequencer.sv
 	cd $(BUILD)/cosim && ngspice vlnggen sequencer_cosim.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log >&2; exit 1; }
 	@test -f $@ || { echo "error: vlnggen wrote no $@" >&2; exit 1; }
+
+# draw the op-amp with KLayout's Python module, or with KLayout itself
+gds: $(GDS)
+
+$(GDS): layout/opamp.py
+	@mkdir -p $(dir $@)
+	@if $(PYTHON_EXE) -c "import klayout.db" 2>/dev/null; then \
+		echo "$(PYTHON_EXE) layout/opamp.py $@"; \
+		$(PYTHON_EXE) layout/opamp.py $@; \
+	elif command -v klayout >/dev/null; then \
+		echo "klayout -zz -rd gds=$@ -r layout/opamp.py"; \
+		klayout -zz -rd gds=$@ -r layout/opamp.py; \
+	else \
+		echo "error: klayout is missing; install KLayout, or set PYTHON_EXE to a Python that has the klayout module" >&2; \
+		exit 1; \
+	fi
 
 # run the whole circuit at the typical corner
 tt: tools cosim

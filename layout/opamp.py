@@ -48,6 +48,10 @@ ROWS = [
 
 PORTS = "inp inn out ib pd vdd vss".split()
 
+# Riser order in the spine, left to right. The inputs sit between quiet nets, away from
+# out, x and gn, to keep the output's coupling into them low. Nets not listed follow.
+SPINE = "pd pdb pb vss inp gc inn sf d a x gn out".split()
+
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
@@ -62,7 +66,7 @@ TRACK_PITCH = 0.5
 TRACK_GAP = 0.7          # diffusion or ring to the nearest track
 STRIP_GAP = 0.7
 RING_WIDTH = 0.41
-RISER_PITCH = 0.6
+RISER_PITCH = 0.8
 ROW_GAP = {"n": 1.5, "p": 2.0, "passive": 1.5}
 ITEM_GAP = 2.0
 
@@ -294,8 +298,16 @@ def draw_mim(x, y, item):
     via2(x + plate - 0.7, y + 0.2)
 
 
+def output_path():
+    """The GDS to write: klayout -rd gds=PATH, or the first argument."""
+    if "gds" in globals():
+        return globals()["gds"]
+    paths = [argument for argument in sys.argv[1:] if argument.endswith(".gds")]
+    return paths[0] if paths else "build/gds/opamp.gds"
+
+
 def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/opamp.gds"
+    output = output_path()
 
     # nets that leave their row get a met2 riser in the spine
     rows_of = {}
@@ -303,7 +315,9 @@ def main():
         points, _, _ = row_connections(kind, ring_net, items, 0.0)
         for net, _, _ in points:
             rows_of.setdefault(net, set()).add(index)
-    spine_nets = sorted(net for net, rows in rows_of.items() if len(rows) > 1)
+    crossing = sorted(net for net, rows in rows_of.items() if len(rows) > 1)
+    spine_nets = [net for net in SPINE if net in crossing]
+    spine_nets += [net for net in crossing if net not in spine_nets]
     x_left = 0.0
     spine_x = {net: x_left + RING_WIDTH + 0.7 + index * RISER_PITCH
                for index, net in enumerate(spine_nets)}
