@@ -4,52 +4,67 @@ import sys
 
 import klayout.db as db
 
-# Placement list, rows stacked from the bottom. A transistor row is ("n" or "p", its
-# well or substrate net, strips); a strip is one diffusion given as (finger width,
-# length, columns and gates in order with the gates in brackets). The last row holds
-# the passives: ("res", width, length, "end end") and ("mim", w, l, "top bottom").
-PAIR = ("a [a] a [inn] s [inp] x [inp] s [inn] a [inn] s [inp] x [inp] s [gc] d "
-        "[gc] s [inn] a [inn] s [inp] x [inp] s [inn] a [inn] s [inp] x [x] x")
 
+def interleave(order, source, devices, dummies=True):
+    """Strip pattern from a finger order such as "ABBA", where devices maps each letter to
+    its (gate, drain). Columns alternate from a drain, so the two fingers on either side of
+    an inner drain must belong to one device. Each end dummy is shorted to its column."""
+    words = [devices[order[0]][1]]
+    for index, letter in enumerate(order):
+        gate, drain = devices[letter]
+        if index % 2 == 0 and words[-1] != drain:
+            sys.exit("finger %d of %s does not share the drain beside it" % (index + 1, order))
+        words += ["[%s]" % gate, source if index % 2 == 0 else drain]
+    if dummies:
+        words = [words[0], "[%s]" % words[0]] + words + ["[%s]" % words[-1], words[-1]]
+    return " ".join(words)
+
+
+# Placement list, rows stacked from the bottom. A transistor row is ("n" or "p", the net
+# of its substrate or well, strips); a strip is one diffusion, (finger width, length,
+# pattern), where the pattern lists columns and [gates] from left to right. The passive
+# row holds ("res", width, length, "end end") and ("mim", w, l, "top bottom").
 ROWS = [
     ("n", "vss", [
-        (0.42, 0.5, "pdb [pd] vss [pd] ib"),                                # XMNI XMDB
-        (0.42, 0.5, "gn [pd] vss"),                                         # XMDN
-        (2, 1, "pb [ib] vss [ib] ib [ib] vss"),                             # XMNP XMNB
-        (2, 1, "vss [gn] out [gn] vss [gn] out [gn] vss [gn] out [gn] vss"),  # XMNO
-        (4, 0.5, "sf [pdb] vss"),                                           # XMDS
-        (0.42, 8, "ib [pdb] gr1 [pdb] gr2 [pdb] gr3 [pdb] gr4 [pdb] gn"),   # XMR1..5
+        (0.42, 0.5, "pdb [pd] vss [pd] ib"),                                 # XMNI XMDB
+        (0.42, 0.5, "gn [pd] vss"),                                          # XMDN
+        (2, 1, "pb [ib] vss"),                                               # XMNP
+        (2, 1, interleave("OOOBBOOO", "vss", {"O": ("gn", "out"), "B": ("ib", "ib")},
+                          dummies=False)),                                   # XMNO XMNB
+        (4, 0.5, "sf [pdb] vss"),                                            # XMDS
+        (0.42, 8, "ib [pdb] gr1 [pdb] gr2 [pdb] gr3 [pdb] gr4 [pdb] gn"),    # XMR1..5
     ]),
     ("n", "vss", [
-        (3, 2, PAIR),                                                       # XM1 XM2 XMF
-        (2, 1, "sf [d] s [d] sf [d] s [d] sf"),                             # XMSH
+        (3, 2, interleave("ABBAABBFFAABBAAB", "s", {"A": ("inn", "a"), "B": ("inp", "x"),
+                                                   "F": ("gc", "d")})),      # XM1 XM2 XMF
+        (2, 1, "sf [d] s [d] sf [d] s [d] sf"),                              # XMSH
     ]),
     ("p", "vdd", [
-        (2, 4, "pb [pb] vdd [pb] d"),                                       # XMPB XMPF
-        (4, 1, "a [a] a [a] vdd [a] x [a] vdd [a] a [a] a"),            # XMLA XMLB
-        (14, 1, "vdd [x] out"),                                             # XMPO
-        (0.42, 0.5, "x [pdb] vdd [pd] pdb"),                                # XMDX XMPI
-        (0.42, 0.5, "pb [pdb] vdd [pdb] a"),                                # XMDP XMDA
+        (2, 4, "pb [pb] vdd [pb] d"),                                        # XMPB XMPF
+        (4, 1, interleave("ABBA", "vdd", {"A": ("a", "a"), "B": ("a", "x")})),  # XMLA XMLB
+        (14, 1, "vdd [x] out"),                                              # XMPO
+        (0.42, 0.5, "x [pdb] vdd [pd] pdb"),                                 # XMDX XMPI
+        (0.42, 0.5, "pb [pdb] vdd [pdb] a"),                                 # XMDP XMDA
     ]),
     ("p", "mp", [
-        (0.42, 2, "inp [mp] mp [mp] gc"),                                   # XMRP1 XMRP2
+        (0.42, 2, "inp [mp] mp [mp] gc"),                                    # XMRP1 XMRP2
     ]),
     ("p", "mn", [
-        (0.42, 2, "inn [mn] mn [mn] gc"),                                   # XMRN1 XMRN2
+        (0.42, 2, "inn [mn] mn [mn] gc"),                                    # XMRN1 XMRN2
     ]),
     ("passive", None, [
-        ("res", 0.35, 16, "x cz"),                                          # XRZ
-        ("mim", 8.5, 8.5, "gc inp"),                                        # XCCP
-        ("mim", 8.5, 8.5, "gc inn"),                                        # XCCN
-        ("mim", 14, 14, "gn x"),                                            # XCB
-        ("mim", 22.2, 22.2, "cz out"),                                      # XCC
+        ("res", 0.35, 16, "x cz"),                                           # XRZ
+        ("mim", 8.5, 8.5, "gc inp"),                                         # XCCP
+        ("mim", 8.5, 8.5, "gc inn"),                                         # XCCN
+        ("mim", 14, 14, "gn x"),                                             # XCB
+        ("mim", 22.2, 22.2, "cz out"),                                       # XCC
     ]),
 ]
 
 PORTS = "inp inn out ib pd vdd vss".split()
 
-# Riser order in the spine, left to right. The inputs sit between quiet nets, away from
-# out, x and gn, to keep the output's coupling into them low. Nets not listed follow.
+# Riser order in the spine, left to right. The inputs sit between quiet nets and away
+# from out, x and gn. Nets not listed follow in name order.
 SPINE = "pd pdb pb vss inp gc inn sf d a x gn out".split()
 
 LAYERS = {
@@ -62,6 +77,8 @@ LAYERS = {
 }
 
 # Pitches and clearances (um)
+END_COLUMN = 0.285       # diffusion end to gate, around one contact
+INNER_COLUMN = 0.28      # gate to gate, around one contact
 TRACK_PITCH = 0.5
 TRACK_GAP = 0.7          # diffusion or ring to the nearest track
 STRIP_GAP = 0.7
@@ -77,6 +94,7 @@ layer_index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
 
 def nm(value):
+    """Nearest point of the 5 nm grid, in database units."""
     return int(round(value * 200.0)) * 5
 
 
@@ -104,7 +122,7 @@ def via2(x, y):
 
 
 def licon_column(x, y1, y2):
-    """Contacts 0.17 um at 0.34 um pitch, centred between y1 and y2; returns the span."""
+    """Contacts at 0.34 um pitch centred between y1 and y2; returns the span they cover."""
     count = max(1, int((y2 - y1 + 0.17 + 1e-6) // 0.34))
     span = count * 0.34 - 0.17
     start = y1 + nm((y2 - y1 - span) / 2) / 1000.0
@@ -113,7 +131,6 @@ def licon_column(x, y1, y2):
     return start, start + span
 
 
-# Strip parsing
 def parse_strip(pattern):
     columns, gates = [], []
     for word in pattern.split():
@@ -122,16 +139,29 @@ def parse_strip(pattern):
         else:
             columns.append(word)
     if len(columns) != len(gates) + 1:
-        sys.exit("strip needs one more column than gates: " + pattern)
+        sys.exit("a strip needs one more column than gates: " + pattern)
     return columns, gates
 
 
+def column_centres(x, length, gate_count):
+    """Centres of the contact columns and of the gates of a strip that starts at x."""
+    gate_xs = [x + END_COLUMN + index * (length + INNER_COLUMN) + length / 2
+               for index in range(gate_count)]
+    column_xs = [x + END_COLUMN - 0.14]
+    column_xs += [gate + length / 2 + 0.14 for gate in gate_xs]
+    return column_xs, gate_xs
+
+
 def strip_width(length, gate_count):
-    return 2 * 0.285 + gate_count * length + (gate_count - 1) * 0.28
+    return 2 * END_COLUMN + gate_count * length + (gate_count - 1) * INNER_COLUMN
 
 
-# Net usage across the whole layout, so single-use diffusion nodes stay uncontacted
+def resistor_width(width):
+    return max(1.27, width + 0.92)
+
+
 def count_uses():
+    """Connections of each net; a diffusion node used once is left without contacts."""
     uses = {}
     for kind, _, items in ROWS:
         for item in items:
@@ -149,46 +179,49 @@ USES = count_uses()
 
 
 def row_connections(kind, ring_net, items, x0):
-    """Place a row's devices left to right, return their connection points and the geometry to draw."""
-    points = []          # (net, x, style) where style is li, poly or met2
-    x = x0
+    """Place a row's devices from x0; return their connection points, the placed items and the right end.
+
+    A point is (net, x, style, height): li and poly come from a strip or a resistor head,
+    met2 from a capacitor plate, whose via2 sits at height above the row's items."""
+    points = []
     placed = []
+    x = x0
     for item in items:
-        if kind == "passive":
-            placed.append((x, item))
-            if item[0] == "res":
-                points.append((item[3].split()[0], x + 0.635, "li"))
-                points.append((item[3].split()[1], x + 1.585, "li"))
-                x += 1.8 + ITEM_GAP
-            else:
-                width = item[1] + 0.28
-                top_net, bottom_net = item[3].split()
-                points.append((bottom_net, x + 0.65, "met2 0.55"))
-                points.append((top_net, x + width - 0.7, "met2 0.2"))
-                x += width + ITEM_GAP
+        placed.append((x, item))
+        if kind == "passive" and item[0] == "res":
+            outline = resistor_width(item[1])
+            first, second = item[3].split()
+            points.append((first, x + outline / 2, "li", 0))
+            points.append((second, x + outline + 0.315, "li", 0))
+            x += outline + 0.4 + ITEM_GAP
+        elif kind == "passive":
+            plate = item[1] + 0.28
+            top_net, bottom_net = item[3].split()
+            points.append((bottom_net, x + 0.65, "met2", 0.55))
+            points.append((top_net, x + plate - 0.7, "met2", 0.2))
+            x += plate + ITEM_GAP
         else:
             width, length, pattern = item
+            if length < 0.4:
+                sys.exit("gates under 0.4 um leave no room for their contacts: " + pattern)
             columns, gates = parse_strip(pattern)
-            placed.append((x, item))
-            cursor = x + 0.285
-            for index, gate in enumerate(gates):
-                column_x = cursor - 0.14 if index else x + 0.145
-                if USES[columns[index]] > 1:
-                    points.append((columns[index], column_x, "li"))
-                points.append((gate, cursor + length / 2, "poly"))
-                cursor += length + 0.28
-            if USES[columns[-1]] > 1:
-                points.append((columns[-1], cursor - 0.28 + 0.14, "li"))
-            x = cursor - 0.28 + 0.285 + STRIP_GAP
+            column_xs, gate_xs = column_centres(x, length, len(gates))
+            for net, column_x in zip(columns, column_xs):
+                if USES[net] > 1:
+                    points.append((net, column_x, "li", 0))
+            for net, gate_x in zip(gates, gate_xs):
+                points.append((net, gate_x, "poly", 0))
+            x += strip_width(length, len(gates)) + STRIP_GAP
     if ring_net:
-        points.append((ring_net, None, "ring"))
-    return points, placed, x - STRIP_GAP
+        points.append((ring_net, None, "ring", 0))
+    right = x - (ITEM_GAP if kind == "passive" else STRIP_GAP)
+    return points, placed, right
 
 
 def assign_zones(points):
-    """Give each net of a row a track above or below its diffusion, nearest first."""
+    """Give each net of a row a track above or below the diffusion, nearest first."""
     zones = {"top": [], "bottom": []}
-    for net, _, _ in points:
+    for net, _, _, _ in points:
         if net in zones["top"] or net in zones["bottom"]:
             continue
         side = "top" if len(zones["top"]) <= len(zones["bottom"]) else "bottom"
@@ -196,110 +229,174 @@ def assign_zones(points):
     return zones
 
 
-# Drawing of one transistor strip
-def draw_strip(x, y_diff, item, kind, track_y):
+def draw_strip(x, y_diff, item, track_y):
+    """One diffusion with its gates and contact columns, each taken to its net's track."""
     width, length, pattern = item
     columns, gates = parse_strip(pattern)
-    x_end = x + strip_width(length, len(gates))
-    rect("diff", x, y_diff, x_end, y_diff + width)
+    column_xs, gate_xs = column_centres(x, length, len(gates))
+    rect("diff", x, y_diff, x + strip_width(length, len(gates)), y_diff + width)
 
-    cursor = x + 0.285
-    column_xs = [x + 0.145]
-    for gate in gates:
-        rect("poly", cursor, y_diff - 0.15, cursor + length, y_diff + width + 0.15)
-        gate_x = cursor + length / 2
-        y_track = track_y[gate]
+    # draw the gates and their contacts on the track
+    for net, gate_x in zip(gates, gate_xs):
+        left, right = gate_x - length / 2, gate_x + length / 2
+        y_track = track_y[net]
+        rect("poly", left, y_diff - 0.15, right, y_diff + width + 0.15)
         if y_track > y_diff:
-            rect("poly", cursor, y_diff + width, cursor + length, y_track + 0.165)
+            rect("poly", left, y_diff + width, right, y_track + 0.165)
         else:
-            rect("poly", cursor, y_track - 0.165, cursor + length, y_diff)
+            rect("poly", left, y_track - 0.165, right, y_diff)
         square("licon", gate_x, y_track, 0.17)
         rect("li", gate_x - 0.085, y_track - 0.175, gate_x + 0.085, y_track + 0.175)
         mcon(gate_x, y_track)
-        cursor += length + 0.28
-        column_xs.append(cursor - 0.14)
-    column_xs[-1] = x_end - 0.145
 
+    # draw the source and drain columns
     for net, column_x in zip(columns, column_xs):
         if USES[net] < 2:
             continue
         low, high = licon_column(column_x, y_diff + 0.06, y_diff + width - 0.06)
         y_track = track_y[net]
-        y1 = min(low - 0.08, y_track - 0.1)
-        y2 = max(high + 0.08, y_track + 0.1)
-        rect("li", column_x - 0.085, y1, column_x + 0.085, y2)
+        rect("li", column_x - 0.085, min(low - 0.08, y_track - 0.1),
+             column_x + 0.085, max(high + 0.08, y_track + 0.1))
         mcon(column_x, y_track)
-    return x_end
 
 
-# Guard ring of taps, contacted all round
 def draw_ring(x1, y1, x2, y2, implant):
+    """Tap ring, contacted all round on li."""
+    half = RING_WIDTH / 2
     sides = [(x1, y1, x2, y1 + RING_WIDTH), (x1, y2 - RING_WIDTH, x2, y2),
              (x1, y1, x1 + RING_WIDTH, y2), (x2 - RING_WIDTH, y1, x2, y2)]
-    half = RING_WIDTH / 2
     for sx1, sy1, sx2, sy2 in sides:
         rect("tap", sx1, sy1, sx2, sy2)
         rect(implant, sx1 - 0.125, sy1 - 0.125, sx2 + 0.125, sy2 + 0.125)
-    rect("li", x1 + half - 0.085, y1 + half - 0.085, x2 - half + 0.085, y1 + half + 0.085)
-    rect("li", x1 + half - 0.085, y2 - half - 0.085, x2 - half + 0.085, y2 - half + 0.085)
-    rect("li", x1 + half - 0.085, y1 + half - 0.085, x1 + half + 0.085, y2 - half + 0.085)
-    rect("li", x2 - half - 0.085, y1 + half - 0.085, x2 - half + 0.085, y2 - half + 0.085)
-    steps = int((x2 - x1 - 1.0) // 0.6)
-    for index in range(steps + 1):
+        rect("li", sx1 + half - 0.085, sy1 + half - 0.085, sx2 - half + 0.085, sy2 - half + 0.085)
+    for index in range(int((x2 - x1 - 1.0) // 0.6) + 1):
         square("licon", x1 + 0.5 + index * 0.6, y1 + half, 0.17)
         square("licon", x1 + 0.5 + index * 0.6, y2 - half, 0.17)
-    steps = int((y2 - y1 - 1.0) // 0.6)
-    for index in range(steps + 1):
+    for index in range(int((y2 - y1 - 1.0) // 0.6) + 1):
         square("licon", x1 + half, y1 + 0.5 + index * 0.6, 0.17)
         square("licon", x2 - half, y1 + 0.5 + index * 0.6, 0.17)
 
 
-# Poly resistor, upright, both heads brought down on li
 def draw_resistor(x, y, item):
+    """Upright res_high_po; the lower head drops to its track and the upper one returns beside the body.
+
+    Magic takes the head as the poly under rpm outside the body marker, and it needs
+    2.16 um of head beyond the body."""
     _, width, length, _ = item
-    poly_x1 = x + 0.46
+    outline = resistor_width(width)
+    poly_x1 = x + (outline - width) / 2
     poly_x2 = poly_x1 + width
+    centre = x + outline / 2
     body_y1 = y + 2.46
     body_y2 = body_y1 + length
     rect("poly", poly_x1, y + 0.3, poly_x2, body_y2 + 2.16)
     rect("polyres", poly_x1, body_y1, poly_x2, body_y2)
     for layer in ("rpm", "psdm", "npc"):
-        rect(layer, x, y + 0.1, x + 1.27, body_y2 + 2.36)
-    centre = (poly_x1 + poly_x2) / 2
+        rect(layer, x, y + 0.1, x + outline, body_y2 + 2.36)
+
+    # draw the slotted head contacts
     for head_y in (y + 0.3, body_y2):
         rect("licon", centre - 0.095, head_y + 0.08, centre + 0.095, head_y + 2.08)
         rect("li", poly_x1, head_y, poly_x2, head_y + 2.16)
-    rect("li", poly_x1, body_y2 + 1.81, x + 1.67, body_y2 + 2.16)
-    rect("li", x + 1.5, y, x + 1.67, body_y2 + 2.16)
     rect("li", poly_x1, y, poly_x2, y + 0.3)
 
+    # return the upper head beside the body
+    return_x = x + outline + 0.315
+    rect("li", poly_x1, body_y2 + 1.81, return_x + 0.085, body_y2 + 2.16)
+    rect("li", return_x - 0.085, y, return_x + 0.085, body_y2 + 2.16)
 
-# MIM capacitor on met3, top plate on met4 brought down to a met3 island
+
 def draw_mim(x, y, item):
+    """MIM on met3 with its top plate on met4, brought down to a met3 island.
+
+    The island stays 1.2 um clear of the bottom plate (capm.2b)."""
     _, width, length, _ = item
     plate = width + 0.28
     rect("met3", x, y + 2.0, x + plate, y + 2.28 + length)
     rect("capm", x + 0.14, y + 2.14, x + 0.14 + width, y + 2.14 + length)
     rect("met4", x + 0.14, y + 2.14, x + 0.14 + width, y + 2.14 + length)
+
+    # fill the top plate with via3 at 1 um pitch
     count_x = int((width - 0.6) // 1.0) + 1
     count_y = int((length - 0.6) // 1.0) + 1
-    offset_x = (width - (count_x - 1) * 1.0) / 2
-    offset_y = (length - (count_y - 1) * 1.0) / 2
+    offset_x = nm((width - (count_x - 1) * 1.0) / 2) / 1000.0
+    offset_y = nm((length - (count_y - 1) * 1.0) / 2) / 1000.0
     for i in range(count_x):
         for j in range(count_y):
-            square("via3", x + 0.14 + nm(offset_x) / 1000 + i, y + 2.14 + nm(offset_y) / 1000 + j, 0.2)
+            square("via3", x + 0.14 + offset_x + i, y + 2.14 + offset_y + j, 0.2)
 
+    # bottom plate tab and top plate island, each with its via2
     rect("met3", x + 0.4, y + 0.3, x + 0.9, y + 2.0)
     via2(x + 0.65, y + 0.55)
-
     rect("met3", x + plate - 1.0, y, x + plate - 0.4, y + 0.8)
     rect("met4", x + plate - 1.0, y + 0.3, x + plate - 0.4, y + 2.14)
     square("via3", x + plate - 0.7, y + 0.55, 0.2)
     via2(x + plate - 0.7, y + 0.2)
 
 
+def draw_transistor_row(y, kind, ring_net, points, placed, x_left, x_devices, x_right):
+    """Tracks, strips, implant, ring and well of one row; returns the track heights, ring centre and top."""
+    zones = assign_zones(points)
+    bottom, upper = zones["bottom"], zones["top"]
+    height = max(item[0] for _, item in placed)
+    y_diff = y + RING_WIDTH + TRACK_GAP
+    y_diff += (len(bottom) - 1) * TRACK_PITCH + TRACK_GAP if bottom else 0.3
+    track_y = {}
+    for index, net in enumerate(bottom):
+        track_y[net] = y_diff - TRACK_GAP - index * TRACK_PITCH
+    for index, net in enumerate(upper):
+        track_y[net] = y_diff + height + TRACK_GAP + index * TRACK_PITCH
+    y_top = y_diff + height + TRACK_GAP + RING_WIDTH
+    y_top += TRACK_GAP + (len(upper) - 1) * TRACK_PITCH if upper else 0.3
+
+    for x, item in placed:
+        draw_strip(x, y_diff, item, track_y)
+
+    # cover the diffusions, then ring the row
+    implant, ring_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    rect(implant, x_devices - 0.125, y_diff - 0.125, x_right + 0.125, y_diff + height + 0.125)
+    x_ring = x_right + 1.2 + RING_WIDTH
+    draw_ring(x_left, y, x_ring, y_top, ring_implant)
+    if kind == "p":
+        rect("nwell", x_left - 0.18, y - 0.18, x_ring + 0.18, y_top + 0.18)
+
+    # open the nitride over each zone's poly contacts
+    for zone in (bottom, upper):
+        gate_ys = [track_y[net] for net, _, style, _ in points if style == "poly" and net in zone]
+        if gate_ys:
+            rect("npc", x_devices, min(gate_ys) - 0.185, x_right, max(gate_ys) + 0.185)
+    return track_y, x_ring - RING_WIDTH / 2, y_top
+
+
+def draw_passive_row(y, points, placed):
+    """Tracks under the resistor and capacitors; returns the track heights and the row's top."""
+    nets = []
+    for net, _, _, _ in points:
+        if net not in nets:
+            nets.append(net)
+    track_y = {net: y + 0.5 + index * TRACK_PITCH for index, net in enumerate(nets)}
+    y_items = y + 0.5 + len(nets) * TRACK_PITCH + 0.6
+
+    for x, item in placed:
+        if item[0] == "res":
+            draw_resistor(x, y_items, item)
+        else:
+            draw_mim(x, y_items, item)
+
+    # drop each terminal to its track
+    for net, x, style, height in points:
+        if style == "li":
+            rect("li", x - 0.085, track_y[net] - 0.1, x + 0.085, y_items + 0.3)
+            mcon(x, track_y[net])
+        else:
+            rect("met2", x - 0.13, track_y[net] - 0.16, x + 0.13, y_items + height)
+            via1(x, track_y[net])
+    tops = [item[2] + (2.5 if item[0] == "mim" else 5.0) for _, item in placed]
+    return track_y, y_items + max(tops)
+
+
 def output_path():
-    """The GDS to write: klayout -rd gds=PATH, or the first argument."""
+    """The GDS to write: klayout -rd gds=PATH, or the first argument ending in .gds."""
     if "gds" in globals():
         return globals()["gds"]
     paths = [argument for argument in sys.argv[1:] if argument.endswith(".gds")]
@@ -309,11 +406,11 @@ def output_path():
 def main():
     output = output_path()
 
-    # nets that leave their row get a met2 riser in the spine
+    # give every net that leaves its row a met2 riser in the spine
     rows_of = {}
     for index, (kind, ring_net, items) in enumerate(ROWS):
         points, _, _ = row_connections(kind, ring_net, items, 0.0)
-        for net, _, _ in points:
+        for net, _, _, _ in points:
             rows_of.setdefault(net, set()).add(index)
     crossing = sorted(net for net, rows in rows_of.items() if len(rows) > 1)
     spine_nets = [net for net in SPINE if net in crossing]
@@ -322,94 +419,46 @@ def main():
     spine_x = {net: x_left + RING_WIDTH + 0.7 + index * RISER_PITCH
                for index, net in enumerate(spine_nets)}
     x_devices = x_left + RING_WIDTH + 0.7 + len(spine_nets) * RISER_PITCH + 0.6
+    print("spine: " + " ".join(spine_nets))
 
-    print("spine nets: " + " ".join(spine_nets))
-    track_points = {}    # net -> list of (x, y) where it meets a riser
+    # draw the rows from the bottom, each with its tracks on met1
+    riser_ys = {}
     labels = {}
     y = 0.0
     for kind, ring_net, items in ROWS:
         points, placed, x_right = row_connections(kind, ring_net, items, x_devices)
-        zones = assign_zones(points)
-        track_y = {}
-
         if kind == "passive":
-            nets = zones["top"] + zones["bottom"]
-            for index, net in enumerate(nets):
-                track_y[net] = y + 0.5 + index * TRACK_PITCH
-            y_items = y + 0.5 + len(nets) * TRACK_PITCH + 0.6
-            for x, item in placed:
-                if item[0] == "res":
-                    draw_resistor(x, y_items, item)
-                else:
-                    draw_mim(x, y_items, item)
-            for net, x, style in points:
-                if style == "li":
-                    rect("li", x - 0.085, track_y[net] - 0.1, x + 0.085, y_items + 0.3)
-                    mcon(x, track_y[net])
-                else:
-                    y_via = y_items + float(style.split()[1])
-                    rect("met2", x - 0.13, track_y[net] - 0.16, x + 0.13, y_via)
-                    via1(x, track_y[net])
-            y_top = y_items + max(item[2] + 2.5 if item[0] == "mim" else item[2] + 5.0
-                                  for _, item in placed)
+            track_y, y_top = draw_passive_row(y, points, placed)
             ring = None
         else:
-            bottom, top_zone = zones["bottom"], zones["top"]
-            y_ring = y
-            y_diff = y_ring + RING_WIDTH + TRACK_GAP + max(len(bottom) - 1, 0) * TRACK_PITCH
-            y_diff += TRACK_GAP if bottom else 0.3
-            height = max(item[0] for _, item in placed)
-            for index, net in enumerate(bottom):
-                track_y[net] = y_diff - TRACK_GAP - index * TRACK_PITCH
-            for index, net in enumerate(top_zone):
-                track_y[net] = y_diff + height + TRACK_GAP + index * TRACK_PITCH
-            y_ring_top = y_diff + height + (TRACK_GAP + (len(top_zone) - 1) * TRACK_PITCH
-                                             if top_zone else 0.3) + TRACK_GAP + RING_WIDTH
-            for x, item in placed:
-                draw_strip(x, y_diff, item, kind, track_y)
+            track_y, ring, y_top = draw_transistor_row(y, kind, ring_net, points, placed,
+                                                       x_left, x_devices, x_right)
+        print("row %-7s %5.1f to %5.1f um, %d tracks" % (kind, y, y_top, len(track_y)))
 
-            # implant over the diffusions, well and ring
-            implant, ring_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
-            rect(implant, x_devices - 0.125, y_diff - 0.125, x_right + 0.125, y_diff + height + 0.125)
-            x_ring = x_right + 1.2
-            draw_ring(x_left, y_ring, x_ring + RING_WIDTH, y_ring_top, ring_implant)
-            if kind == "p":
-                rect("nwell", x_left - 0.18, y_ring - 0.18, x_ring + RING_WIDTH + 0.18, y_ring_top + 0.18)
-            # poly contacts sit in nitride openings, one for each zone
-            for zone in (bottom, top_zone):
-                gate_ys = [track_y[net] for net, _, style in points if style == "poly" and net in zone]
-                if gate_ys:
-                    rect("npc", x_devices, min(gate_ys) - 0.185, x_right, max(gate_ys) + 0.185)
-            ring = x_ring + RING_WIDTH / 2
-            y_top = y_ring_top
-
-        # tracks on met1
         for net, y_track in track_y.items():
-            xs = [x for n, x, _ in points if n == net and x is not None] or [ring - 1.0]
+            xs = [x for name, x, _, _ in points if name == net and x is not None] or [ring - 1.0]
             x1, x2 = min(xs) - 0.2, max(xs) + 0.2
             if net in spine_x:
                 x1 = min(x1, spine_x[net] - 0.16)
                 via1(spine_x[net], y_track)
-                track_points.setdefault(net, []).append(y_track)
-            if net == ring_net and ring is not None:
+                riser_ys.setdefault(net, []).append(y_track)
+            if net == ring_net:
                 x2 = ring + 0.145
                 mcon(ring, y_track)
-            if x2 - x1 < 0.5:
-                x2 = x1 + 0.5
+            x2 = max(x2, x1 + 0.5)
             rect("met1", x1, y_track - 0.13, x2, y_track + 0.13)
             if net in PORTS and net not in labels:
                 labels[net] = (x1 + 0.2, y_track)
-
         y = y_top + ROW_GAP[kind]
 
-    # risers
-    for net, ys in track_points.items():
+    # draw the risers
+    for net, ys in riser_ys.items():
         rect("met2", spine_x[net] - 0.13, min(ys) - 0.16, spine_x[net] + 0.13, max(ys) + 0.16)
 
-    # port labels
+    # label the ports on their tracks
     for net in PORTS:
         if net not in labels:
-            sys.exit("port without a track: " + net)
+            sys.exit("port %s has no track" % net)
         x, y_label = labels[net]
         top.shapes(layer_index["met1_label"]).insert(db.Text(net, db.Trans(nm(x), nm(y_label))))
 
