@@ -21,9 +21,10 @@ def interleave(order, source, devices, dummies=True):
 
 
 # Placement list, rows stacked from the bottom. A transistor row is ("n" or "p", the net
-# of its substrate or well, strips); a strip is one diffusion, (finger width, length,
-# pattern), where the pattern lists columns and [gates] from left to right. The passive
-# row holds ("res", width, length, "end end") and ("mim", w, l, "top bottom").
+# of its substrate or well, strips) and may add an order of its tracks; a strip is one
+# diffusion, (finger width, length, pattern), where the pattern lists columns and [gates]
+# from left to right. The passive row holds ("res", width, length, "end end") and
+# ("mim", w, l, "top bottom").
 ROWS = [
     ("n", "vss", [
         (0.42, 0.5, "pdb [pd] vss [pd] ib"),                                 # XMNI XMDB
@@ -38,7 +39,7 @@ ROWS = [
         (3, 2, interleave("ABBAABBFFAABBAAB", "s", {"A": ("inn", "a"), "B": ("inp", "x"),
                                                    "F": ("gc", "d")})),      # XM1 XM2 XMF
         (2, 1, "sf [d] s [d] sf [d] s [d] sf"),                              # XMSH
-    ]),
+    ], "a x gc inn / s d vss inp"),
     ("p", "vdd", [
         (2, 4, "pb [pb] vdd [pb] d"),                                        # XMPB XMPF
         (4, 1, interleave("ABBA", "vdd", {"A": ("a", "a"), "B": ("a", "x")})),  # XMLA XMLB
@@ -163,7 +164,7 @@ def resistor_width(width):
 def count_uses():
     """Connections of each net; a diffusion node used once is left without contacts."""
     uses = {}
-    for kind, _, items in ROWS:
+    for kind, _, items, *_ in ROWS:
         for item in items:
             if kind == "passive":
                 names = item[3].split()
@@ -218,9 +219,13 @@ def row_connections(kind, ring_net, items, x0):
     return points, placed, right
 
 
-def assign_zones(points):
-    """Give each net of a row a track above or below the diffusion, nearest first."""
+def assign_zones(points, order):
+    """Give each net of a row a track above or below the diffusion, nearest first. The
+    order "nets above / nets below" places those it names; the others fill in."""
     zones = {"top": [], "bottom": []}
+    if order:
+        upper, lower = order.split("/")
+        zones["top"], zones["bottom"] = upper.split(), lower.split()
     for net, _, _, _ in points:
         if net in zones["top"] or net in zones["bottom"]:
             continue
@@ -334,9 +339,9 @@ def draw_mim(x, y, item):
     via2(x + plate - 0.7, y + 0.2)
 
 
-def draw_transistor_row(y, kind, ring_net, points, placed, x_left, x_devices, x_right):
+def draw_transistor_row(y, kind, ring_net, order, points, placed, x_left, x_devices, x_right):
     """Tracks, strips, implant, ring and well of one row; returns the track heights, ring centre and top."""
-    zones = assign_zones(points)
+    zones = assign_zones(points, order)
     bottom, upper = zones["bottom"], zones["top"]
     height = max(item[0] for _, item in placed)
     y_diff = y + RING_WIDTH + TRACK_GAP
@@ -408,7 +413,7 @@ def main():
 
     # give every net that leaves its row a met2 riser in the spine
     rows_of = {}
-    for index, (kind, ring_net, items) in enumerate(ROWS):
+    for index, (kind, ring_net, items, *_) in enumerate(ROWS):
         points, _, _ = row_connections(kind, ring_net, items, 0.0)
         for net, _, _, _ in points:
             rows_of.setdefault(net, set()).add(index)
@@ -425,14 +430,14 @@ def main():
     riser_ys = {}
     labels = {}
     y = 0.0
-    for kind, ring_net, items in ROWS:
+    for kind, ring_net, items, *order in ROWS:
         points, placed, x_right = row_connections(kind, ring_net, items, x_devices)
         if kind == "passive":
             track_y, y_top = draw_passive_row(y, points, placed)
             ring = None
         else:
-            track_y, ring, y_top = draw_transistor_row(y, kind, ring_net, points, placed,
-                                                       x_left, x_devices, x_right)
+            track_y, ring, y_top = draw_transistor_row(y, kind, ring_net, order and order[0],
+                                                       points, placed, x_left, x_devices, x_right)
         print("row %-7s %5.1f to %5.1f um, %d tracks" % (kind, y, y_top, len(track_y)))
 
         for net, y_track in track_y.items():

@@ -47,7 +47,7 @@ def main():
 
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 900, 1080)
+    view.save_image(target, 700, 812)
     print("wrote " + target)
 
 
