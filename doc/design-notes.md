@@ -29,6 +29,27 @@ has 66 to 70 degrees and slews 9.1 and 7.5 V/us at tt (opamp_slew), which meets 
 **DC window bench held only the output.** With the kick applied, the pair's current had nowhere to
 go, so the bench now also holds the first stage's output at its rest value.
 
+## Op-amp layout
+
+Figures in this section come from `signoff run signoff/opamp.toml`, on the netlist that Magic
+extracts from layout/opamp.py.
+
+**End dummies counted as devices.** The first drawing tied the gate of each end dummy to its rail
+(vss in the pair, vdd in the loads) with both of its diffusions on the drain beside it. LVS found
+two NMOS and one PMOS more than the schematic, because netgen drops a dummy only when all of its
+terminals are on one net. Each dummy's gate is now tied to the column that it shorts.
+
+**Guard ring of the pair tied only through the substrate.** Once the dummies left vss, the pair's
+row had no vss track, so its ring was tied to nothing in metal. LVS still matched, because Magic
+joins every p-tap through the substrate. Every row now gets a track for its ring's net, contacted
+to the ring's right side.
+
+**Inputs coupled to the high-impedance nodes.** With the risers in name order, inn and inp sat
+side by side and next to out, which gave 9.8 fF from inn to inp and 3.8 fF from out to inp. In the
+pair's row the tracks were shared out alternately, so inn ran beside x (4.7 fF) and inp beside d
+(4.3 fF). The placement list now fixes the riser order and the pair row's track order, which
+leaves 0.6, 0.5, 1.8 and 0.4 fF for these four.
+
 ## Clock generator, comparator and reference switch
 
 **Comparator decided +5 mV as 0.** The NAND SR latch loaded the two StrongARM outputs differently
