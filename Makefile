@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tools cosim gds tt unit test tone clean
+.PHONY: all tools cosim gds tt unit test tone crossings clean
 
 all: cosim gds
 
@@ -53,6 +53,17 @@ tt: tools cosim
 	signoff sim signoff/cumbra.toml mod --corner tt
 	signoff sim signoff/cumbra.toml wake --corner tt
 	signoff sim signoff/cumbra.toml pd --corner tt
+
+# run the whole modulator on transistors with a -3 dBFS tone, the three corners side by side
+tone: tools cosim
+	signoff sim signoff/cumbra.toml tone --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/tone
+
+# run each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
+CROSSING_BENCHES := opamp_dc opamp_loop bias_corners startup clkgen comparator refsw sw_ron tgate_ron integ pm
+
+crossings: tools
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out $(BUILD)/crossings
 
 # test the SNDR measurement
 unit:

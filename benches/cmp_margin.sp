@@ -38,13 +38,13 @@ Cw2d p2d 0 20f
 Cw2db p2db 0 20f
 Cwpc pc 0 10f
 
-* Input: cycle 1 sets the previous decision, cycle 2 is the bisection's test level, and cycles 3
-* to 6 step 1 mV past the rising and falling trip points in turn. The first decision is taken in
-* cycle 1, since pc starts one cycle after en is sampled. The signal comes through
+* Input: cycles 0 and 1 set the previous decision 20 mV to one side of the bisection's test level
+* in cycle 2, and cycles 3 to 6 step 1 mV past the rising and falling trip points in turn. The
+* first decision is taken in cycle 1, since pc starts one cycle after en is sampled. The signal comes through
 * 2 kohm onto 0.25 pF, as from the second integrator.
-.param before=-20m test=0 rise_trip=0 fall_trip=0
-vpattern inp_src vcm pwl(0 {before}
-+ {100n+2*tclk} {before} {100n+2*tclk+1n} {test}
+.param side=-20m test=0 rise_trip=0 fall_trip=0
+vpattern inp_src vcm pwl(0 {test+side}
++ {100n+2*tclk} {test+side} {100n+2*tclk+1n} {test}
 + {100n+3*tclk} {test} {100n+3*tclk+1n} {rise_trip+1m}
 + {100n+4*tclk} {rise_trip+1m} {100n+4*tclk+1n} {fall_trip-1m}
 + {100n+5*tclk} {fall_trip-1m} {100n+5*tclk+1n} {rise_trip+1m}
@@ -74,12 +74,12 @@ set num_threads=1
 * Each analysis opens a new plot, so the bisections keep their state in shell variables.
 set tclk = 976.5625e-9
 
-* find each trip point to 0.375 mV: rising after a 0, falling after a 1
+* find each trip point to 0.375 mV within +-96 mV: rising after a 0, falling after a 1
 foreach previous -0.02 0.02
-  alterparam before = $previous
-  set low = -0.048
-  set high = 0.048
-  repeat 8
+  alterparam side = $previous
+  set low = -0.096
+  set high = 0.096
+  repeat 9
     let middle = ($low + $high)/2
     set trip = "$&middle"
     alterparam test = $trip
@@ -104,8 +104,10 @@ end
 echo trip points $rise_trip $fall_trip
 
 * decisions 1 mV past each trip point, after a 0 in cycle 2
-alterparam before = -20m
-alterparam test = -20m
+alterparam side = 0
+let low_level = $rise_trip - 0.02
+set low_level = "$&low_level"
+alterparam test = $low_level
 alterparam rise_trip = $rise_trip
 alterparam fall_trip = $fall_trip
 reset

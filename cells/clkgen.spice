@@ -86,10 +86,11 @@ Xo1N2 o1 d1_late vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as
 Xu1P u1 a1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xu1N u1 a1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* p2 rise delay, the comparator's decision window, RC about 78 kohm and 55 fF
+* p2 rise delay, the comparator's decision window, RC about 104 kohm and 55 fF
+* It leaves 1 ns after a 1 mV decision at ff_hot with mismatch, where 78 kohm left 0.99 ns.
 Xdcdrv1P dc_drv a2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdcdrv1N dc_drv a2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRc dc_drv dc_rc vss sky130_fd_pr__res_high_po_0p35 L=75
+XRc dc_drv dc_rc vss sky130_fd_pr__res_high_po_0p35 L=100
 XCc dc_rc vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 Xdcrx1P dc_late dc_rc vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdcrx1N dc_late dc_rc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
