@@ -65,8 +65,8 @@ Cwq q 0 15f
 
 .save v(q) v(pc) v(p2d) v(vdd)
 
-* relaxed tolerance, since the bisection reads only a settled decision
-.options reltol=1e-3
+* Keep the default tolerance of 1e-4. At 1e-3 the tolerance on a node is about 2 mV, and the
+* trip points came out up to 35 mV away from a run with 0.2 ns steps.
 
 .control
 set num_threads=1

@@ -95,3 +95,32 @@ alternated by about 10 % from one time point to the next, the ringing that the t
 leaves on a current into a capacitive node, and it decayed only slowly. The bench now integrates
 with Gear's method and reads 0.62 us at ss_cold. The wake bench takes the bias current at dv as
 its mean over the last 100 ns instead of a single point.
+
+**Phase swap lost the supply level.** The pm bench swaps the phase levels with `alter` between its
+two AC analyses. An `alter` that named a vector of the operating point failed once the first AC
+analysis had opened its own plot, because ngspice keeps vectors per plot. The level now travels in a
+shell variable (`set supply = "$&vsupply"`), and the same is done for every value that a deck
+carries from one analysis to the next.
+
+**Comparator margin read before the first decision.** The comparator's precharge starts one cycle
+after en is sampled, so the first decision falls in cycle 1, and a margin bench that read cycle 0
+measured the power-up state of the latch. The cmp_margin deck now sets the previous decision in
+cycles 0 and 1 and measures from cycle 2 on.
+
+**Trip point beyond the search range.** With mismatch at ff_hot the comparator's trip point lay
+up to 69 mV from vcm (cmp_margin, 10 samples), outside the first search window of a few tens of
+millivolts, so a bisection that assumed a small offset settled on its end stop. The deck now bisects
+each trip point over +-96 mV to 0.375 mV in nine steps, and the decision margin is taken 1 mV past
+the trip point found.
+
+**Decision window too short under mismatch.** With a 75 kohm window resistor one of ten mismatch
+samples at ff_hot decided 0.99 ns before p2d rose. The resistor is now 100 kohm, which gives
+pc-to-p2d of 5.1 ns at ff_hot, 7.0 ns at tt and 11.2 ns at ss_cold (clkgen). The cost is the
+gap from p1 to p2, which grows to 16.4 ns at ss_cold and still leaves phase 2 more than 470 ns.
+
+**Trip points read at a loose tolerance.** The cmp_margin deck first ran its bisections at
+reltol = 1e-3 with 5 ns steps. That tolerance allows about 2 mV on a node, and with mismatch at
+ff_hot the trip points came out 35 to 60 mV away from a run with 0.2 ns steps, so two of ten
+samples then missed the comparator's flip 1 mV past the trip point and gave no margin. The deck now
+keeps the default reltol of 1e-4, which puts the trip point within 0.8 mV of the 0.2 ns run in
+89 s a sample instead of 270 s.
