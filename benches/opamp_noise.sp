@@ -57,9 +57,13 @@ print vn_inband_uv
 noise v(out) vnin dec 20 1k 1g
 let vn_sampled_uv = 1e6*noise4.onoise_total*ac1.beta/sqrt(128)
 
-* the same term from 4kT beta (1 + alpha)/(3 Cc OSR) with alpha 0.5 and Cc 1 pF
-let vn_formula_uv = 1e6*sqrt(4*1.380649e-23*op1.tkel*ac1.beta*1.5/(3*1e-12*128))
+* the same term from 4kT beta (1 + alpha)/(3 Cc OSR) with alpha 0.5 and Cc 0.73 pF
+let vn_formula_uv = 1e6*sqrt(4*1.380649e-23*op1.tkel*ac1.beta*1.5/(3*0.73e-12*128))
 let beta_fb = ac1.beta
 print vn_sampled_uv vn_formula_uv beta_fb
+
+* in-band and sampled terms together, as the model adds them
+let vn_total_uv = sqrt(noise2.vn_inband_uv^2 + vn_sampled_uv^2)
+print vn_total_uv
 .endc
 .end

@@ -5,11 +5,11 @@
 XMPI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNI pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bias diode, 1 uA
+* bias diode, 1 uA in four fingers of 0.25 uA
 * Every nmos mirrored from it is built of 2 um fingers, so that all sit in one width bin of the models.
-XMNB ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMNB ib ib vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
-* pmos bias branch, 0.5 uA
+* pmos bias branch, 0.25 uA, one finger of the diode
 XMNP pb ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -22,10 +22,10 @@ XMRP2 gc mp mp mp sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd
 XMRN1 inn mn mn mn sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN2 gc mn mn mn sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* flipped voltage follower, 0.5 uA in the follower
+* flipped voltage follower, 0.5 uA in the follower, twice the pmos bias branch
 * The pair's quiescent current is the follower's times the W/L ratio of 3.5, since all three share gate and source voltages.
 * Pair and follower use the same 3 um finger to keep that ratio across corners.
-XMPF d pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPF d pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMF d gc s vss sky130_fd_pr__nfet_01v8 W=6 L=2 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMSH s d sf vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
@@ -37,9 +37,9 @@ XM2 x inp s vss sky130_fd_pr__nfet_01v8 W=21 L=2 nf=7 ad=6.09 as=6.09 pd=44.03 p
 XMLA a a vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMLB x a vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* push-pull output, 3 uA set by the nmos ratio to the bias diode
+* push-pull output, 2.75 uA set by the nmos ratio to the bias diode
 XMPO out x vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=1 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMNO out gn vss vss sky130_fd_pr__nfet_01v8 W=12 L=1 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XMNO out gn vss vss sky130_fd_pr__nfet_01v8 W=22 L=1 nf=11 ad=6.38 as=6.38 pd=50.38 ps=50.38
 
 * quasi-floating gate of the nmos output
 * The triode chain gives a time constant near 0.2 us, so the gate recovers within the wake time.
@@ -52,8 +52,9 @@ XMR4 gr3 pdb gr4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218
 XMR5 gr4 pdb gn vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * miller compensation with nulling resistor
-XRZ x cz vss sky130_fd_pr__res_high_po_0p35 L=16
-XCC cz out sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+* About 25 kohm puts the zero near the output pole, which buys the phase for a 0.73 pF Cc at ss_cold.
+XRZ x cz vss sky130_fd_pr__res_high_po_0p35 L=24
+XCC cz out sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1
 
 * power-down switch in the shunt's source
 * Clamping the shunt's gate instead would let the follower conduct from the common source into that clamp.

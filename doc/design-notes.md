@@ -29,6 +29,42 @@ has 66 to 70 degrees and slews 9.1 and 7.5 V/us at tt (opamp_slew), which meets 
 **DC window bench held only the output.** With the kick applied, the pair's current had nowhere to
 go, so the bench now also holds the first stage's output at its rest value.
 
+## Op-amp noise and settling
+
+Figures in this section are from `signoff sim` on the schematic. The operating point behind them is
+worked out in the op-amp operating-point document.
+
+**Slow tail on the falling step at ss_cold.** settle_fall read 266 ns (integ, ss_cold). x1 undershot
+to 0.6950 V at 200 ns and crept back to 0.6978 V, and the summing node followed it, 2 mV below
+its final level. The quasi-floating gate was not the cause. With three devices in its chain
+instead of five the tail read 252 ns, and with seven 282 ns. The tail is the linear recovery from
+the class AB overshoot at a loop bandwidth of 3.1 MHz (pm, ss_cold), about 50 ns a time constant.
+Cc is now 0.73 pF instead of 1.0 pF and the nulling resistor 25 kohm instead of 17 kohm, which gives
+3.9 MHz at 71 degrees and 232 ns. The falling slew there rose from 4.73 to 5.59 V/us. A larger
+resistor alone (1.0 pF with 25 kohm) lowered the rising slew to 3.7 V/us, since the Miller current
+then drops more voltage across it.
+
+**A larger input pair raised the sampled noise.** Nine times the pair's area (63/6 with the
+follower at 18/6) cut the in-band noise from 17.7 to 14.0 uV but raised the sampled term from 13.3
+to 36.9 uV (opamp_noise, tt). The follower's noise on the common source reaches the summing node
+through the pair's gate capacitance and through the load mirror, whose pole is slow. Twice the
+area (42/2) still raised the sampled term from 14.8 to 16.1 uV and brought settle_fall to 247 ns at
+ss_cold, so the pair is unchanged.
+
+**A capacitor on the follower's drain stopped the class AB action.** 0.8 pF from the follower's drain
+to ground, or 0.2 pF to the common source, halved the sampled noise of a large pair, but the
+follower could then not pull the common source down on a rising step. The rising slew fell to 2.9
+and 4.2 V/us at ss_cold (integ), so the stage keeps no capacitor there.
+
+**Larger loads cost phase margin.** Loads of 32/4 with a 42/4 pair brought pm1 to 46 degrees at
+ss_cold, and loads of 32/2 alone to 65 degrees with 18.2 uV of sampled noise against 13.3 uV
+(opamp_noise, tt), because the mirror pole falls with the gate area. The loads stay at 8/1.
+
+**Quiescent current near the limit with mismatch.** The first cut drew 10.35 uA at ff_hot and up to
+11.75 uA over ten mismatch samples (integ). The pmos bias branch now takes one 0.25 uA finger of
+a four-finger diode, and the output stage 2.75 uA instead of 3 uA, which gives 9.92 uA and at most
+11.27 uA.
+
 ## Op-amp layout
 
 Figures in this section come from `signoff run signoff/opamp.toml`, on the netlist that Magic
