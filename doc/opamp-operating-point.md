@@ -127,5 +127,10 @@ At the crossing of ss, 1.62 V and 85 C (integ, `--at temp=85`) the falling slew 
 the steps read 0.353 and -0.321 V. The steps at tt, at ff_hot and at that crossing lose charge,
 mostly on the falling edge. The summing node is kicked to 1.5 to 1.7 V there, which most likely
 forward-biases the junctions of the top-plate switch in its vcm wells, so the loss is expected to
-follow that switch rather than the op-amp. The settling and slew rows of the first integrator hold
-at every corner, and the noise row stays open as worked out above.
+follow that switch rather than the op-amp. At ff_hot with a 1.62 V supply (`--at vdd=1.62`) the
+slews are 32.8 and 62.5 V/us and the settles 115 and 144 ns.
+
+The settling and slew rows of the first integrator hold at every corner on the nominal devices,
+and the noise row stays open as worked out above. The settling margin at ss_cold is thin with
+mismatch. Over ten samples (integ, ss_cold, `--samples 10`) settle_rise spans 147 to 247 ns,
+settle_fall 204 to 254 ns and slew_fall 5.26 to 6.08 V/us, and iq spans 4.24 to 5.80 uA.
