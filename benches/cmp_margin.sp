@@ -104,6 +104,7 @@ end
 echo trip points $rise_trip $fall_trip
 
 * decisions 1 mV past each trip point, after a 0 in cycle 2
+* Same step limit as the bisection, since a finer one moves the trip point by about 1 mV.
 alterparam side = 0
 let low_level = $rise_trip - 0.02
 set low_level = "$&low_level"
@@ -111,7 +112,7 @@ alterparam test = $low_level
 alterparam rise_trip = $rise_trip
 alterparam fall_trip = $fall_trip
 reset
-tran 0.2n 6.9u
+tran 5n 6.9u
 let half = v(vdd)[0]/2
 let offset_mv = 1e3*($rise_trip + $fall_trip)/2
 let hysteresis_mv = 1e3*($rise_trip - $fall_trip)

@@ -30,7 +30,7 @@ ROWS = [
         (0.42, 0.5, "pdb [pd] vss [pd] ib"),                                 # XMNI XMDB
         (0.42, 0.5, "gn [pd] vss"),                                          # XMDN
         (2, 1, "pb [ib] vss"),                                               # XMNP
-        (2, 1, interleave("OOOBBOOO", "vss", {"O": ("gn", "out"), "B": ("ib", "ib")},
+        (2, 1, interleave("OOOOOBBBBOOOOOO", "vss", {"O": ("gn", "out"), "B": ("ib", "ib")},
                           dummies=False)),                                   # XMNO XMNB
         (4, 0.5, "sf [pdb] vss"),                                            # XMDS
         (0.42, 8, "ib [pdb] gr1 [pdb] gr2 [pdb] gr3 [pdb] gr4 [pdb] gn"),    # XMR1..5
@@ -41,7 +41,7 @@ ROWS = [
         (2, 1, "sf [d] s [d] sf [d] s [d] sf"),                              # XMSH
     ], "a x gc inn / s d vss inp"),
     ("p", "vdd", [
-        (2, 4, "pb [pb] vdd [pb] d"),                                        # XMPB XMPF
+        (2, 4, "pb [pb] vdd [pb] d [pb] vdd"),                              # XMPB XMPF
         (4, 1, interleave("ABBA", "vdd", {"A": ("a", "a"), "B": ("a", "x")})),  # XMLA XMLB
         (14, 1, "vdd [x] out"),                                              # XMPO
         (0.42, 0.5, "x [pdb] vdd [pd] pdb"),                                 # XMDX XMPI
@@ -54,11 +54,11 @@ ROWS = [
         (0.42, 2, "inn [mn] mn [mn] gc"),                                    # XMRN1 XMRN2
     ]),
     ("passive", None, [
-        ("res", 0.35, 16, "x cz"),                                           # XRZ
+        ("res", 0.35, 32, "x cz"),                                           # XRZ
         ("mim", 8.5, 8.5, "gc inp"),                                         # XCCP
         ("mim", 8.5, 8.5, "gc inn"),                                         # XCCN
         ("mim", 14, 14, "gn x"),                                             # XCB
-        ("mim", 22.2, 22.2, "cz out"),                                       # XCC
+        ("mim", 19, 19, "cz out"),                                           # XCC
     ]),
 ]
 
