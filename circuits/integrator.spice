@@ -16,7 +16,8 @@ Xamp vcm inn out ib pd vdd vss opamp
 .subckt integrator1_net vin vcm vrefp vrefn q inn out p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
 
 * bottom plate: vin in phase 1, reference in phase 2
-Xsin bot vin p1d p1db vcm vdd vss sw
+* Bootstrapped, since vin and the references span 0.5 to 1.3 V.
+Xsin vin bot p1d p1db vdd vss bsw
 Xref vrefp vrefn q p2d bot vdd vss refsw
 Cwbot bot vss 15f
 
@@ -36,11 +37,25 @@ XCi1c inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 XCi1d inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 
 * top plate: vcm in phase 1, summing node in phase 2
-Xstop1 top vcm p1 p1b vcm vdd vss sw
-Xstop2 top inn p2 p2b vcm vdd vss sw
+* Bootstrapped, since the kick at the start of phase 2 would forward-bias a vcm well here.
+Xstop1 vcm top p1 p1b vdd vss bsw
+Xstop2 top inn p2 p2b vdd vss bsw
+
+* Xstop2's boost follows the top plate and draws about 12 fC a cycle from the summing node, an
+* input offset near 8 mV. Cx returns it, since p2 rises while the top plate is on the summing node
+* and falls mostly after Xstop2 has opened, when vcm clears the plate in phase 1.
+XCx top p2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 
 * reset across Ci
-Xsrst out inn rst rstb vcm vdd vss sw
+* Transmission gates, because the summing node swings 0.4 to 1.4 V at the start of phase 2, which
+* forward-biases a vcm well, and a bootstrapped switch held closed from power-down has no boost.
+* Six in parallel clear Ci1 with a time constant near 0.3 us at ss_cold.
+Xsrst1 out inn rst rstb vdd vss tgate
+Xsrst2 out inn rst rstb vdd vss tgate
+Xsrst3 out inn rst rstb vdd vss tgate
+Xsrst4 out inn rst rstb vdd vss tgate
+Xsrst5 out inn rst rstb vdd vss tgate
+Xsrst6 out inn rst rstb vdd vss tgate
 
 * estimated wire loads
 Cwtop top vss 10f
@@ -67,11 +82,15 @@ XCi2c inn out sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
 XCi2d inn out sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
 
 * Cs2a bottom plate: x1 in phase 1, vcm in phase 2
-Xsxa bota x1 p1d p1db vcm vdd vss sw
-Xsva bota vcm p2d p2db vcm vdd vss sw
+* Bootstrapped, because x1 swings 0.6 to 1.2 V. Both boosts follow the plate, so that their
+* turn-off draws nothing from x1 or vcm. Xsxa is of minimum width, because its turn-off charge
+* dips x1 in the gap before phase 2, and 2.5 kohm still settles Cs2a in under 1 ns.
+Xsxa bota x1 p1d p1db vdd vss bsw w=0.42
+Xsva bota vcm p2d p2db vdd vss bsw
 
 * Cs2b bottom plate: vcm in phase 1, reference in phase 2
-Xsvb botb vcm p1d p1db vcm vdd vss sw
+* Bootstrapped, because the plate sits at 0.5 or 1.3 V in phase 2. Its boost follows the plate.
+Xsvb botb vcm p1d p1db vdd vss bsw
 Xref vrefp vrefn q p2d botb vdd vss refsw
 
 * shared top plate: vcm in phase 1, summing node in phase 2

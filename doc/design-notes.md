@@ -95,3 +95,117 @@ alternated by about 10 % from one time point to the next, the ringing that the t
 leaves on a current into a capacitive node, and it decayed only slowly. The bench now integrates
 with Gear's method and reads 0.62 us at ss_cold. The wake bench takes the bias current at dv as
 its mean over the last 100 ns instead of a single point.
+
+## Bootstrapped switches
+
+Every switch of the integrators whose terminal leaves the 0.7 to 1.1 V window is now a bootstrapped
+NMOS (cells/bsw.spice) with its body at vss. While the switch is open, a 0.13 pF MIM capacitor is
+charged to vdd. While it is closed, the capacitor sits between the switch's a terminal and its gate,
+so the gate rides one supply above the signal and R_on stays nearly flat over 0.5 to 1.3 V. Every
+n+ junction then sits above vss and every n-well at or above vdd, so none is forward-biased at any
+input level. The boost follows terminal a and draws its charge from it, so a is placed on the side
+where that charge does no harm. The gate is discharged into the clock line itself.
+
+| instance | a | b | phase | reason |
+|---|---|---|---|---|
+| Xsin | vin | Cs1 bottom | p1d | vin spans 0.5 to 1.3 V |
+| Xstop1 | vcm | Cs1 top | p1 | the top plate is kicked at the start of phase 2 |
+| Xstop2 | Cs1 top | summing node | p2 | the summing node is kicked at the start of phase 2 |
+| Xsxa | Cs2a bottom | x1 | p1d | x1 swings 0.6 to 1.2 V (minimum width) |
+| Xsva | Cs2a bottom | vcm | p2d | the plate is at the x1 level when it closes |
+| Xsvb | Cs2b bottom | vcm | p1d | the plate is at 0.5 or 1.3 V in phase 2 |
+
+The reset across Ci1 is six transmission gates in parallel. The switches of the second integrator's
+summing node stay on the vcm-well cell (cells/sw.spice), since that node moves by about 0.1 V
+(integ).
+
+| figure (schematic, default 2 um width) | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| worst R_on over 0.5 to 1.3 V | 0.478 kohm | 0.532 kohm | 0.447 kohm | bsw_ron |
+| gate drive at 1.3 V | 1.67 V | 1.52 V | 1.80 V | bsw_ron |
+| worst gate-to-channel voltage of any device | 1.80 V | 1.67 V | 1.98 V | bsw_ron |
+| worst terminal current, closed or open, at 0.5 and 1.3 V | 0.015 nA | 0.015 nA | 0.021 nA | bsw_leak |
+
+The first integrator's steps, read by integ, are now inside the 1 % window at every corner.
+
+| integ (schematic) | step_rise_v | step_fall_v | slew_rise_vus | slew_fall_vus |
+|---|---|---|---|---|
+| tt | 0.4018 | -0.3998 | 8.03 | 6.86 |
+| ss_cold | 0.3991 | -0.4019 | 4.89 | 4.94 |
+| ff_hot | 0.4025 | -0.3999 | 19.6 | 9.26 |
+| ss_cold at 85 C | 0.3997 | -0.4039 | 5.54 | 5.03 |
+
+**Forward-biased vcm wells.** The first cut used the vcm-well switch wherever a node sat near vcm,
+and its wells conducted as soon as a terminal left the 0.7 to 1.1 V window. A closed switch at 0.5 V
+passed 466 nA at ff_hot (sw_leak), exponential in vin, and the lin bench read 486 uV of deviation
+from a straight line at tt. The bootstrapped switch leaks 0.021 nA at ff_hot (bsw_leak), and lin
+now reads 19.8 uV at tt.
+
+**Charge lost at ss, 1.62 V, 85 C.** The integ bench steps Cs1's bottom plate by 1.6 V, which kicks
+the summing node and the top plate by up to 1.2 V before the op-amp responds (down to -0.25 V and up
+to 1.47 V in that run). The vcm wells of the top-plate and reset switches conducted during the kick,
+and the first cut's steps were +0.359 and -0.327 V, with a falling slew of 4.17 V/us. With the
+bootstrapped switches and the transmission-gate reset, the same crossing gives +0.3997 and
+-0.4039 V and 5.03 V/us.
+
+**Output dip read as step error.** The integ bench takes each step's starting level 5 ns before p2d.
+At that moment x1 was still recovering from the charge that the Cs2a switch (Xsxa) puts on it when
+it opens at the end of p1d. The vcm-well switch (24 um NMOS and 32 um PMOS) dipped x1 by 29 mV at
+ss_cold and 85 C, and a 2 um bootstrapped switch by 7 mV. With a 1 um switch integ still read
++0.4044 V at tt and +0.4079 and -0.3950 V at ff_hot, 4 to 8 mV beyond the steps taken from the held
+level before to the settled level after. Xsxa is now of minimum
+width (0.42 um, about 2.5 kohm with Cs2a's 0.25 pF), which leaves under 1 mV at the reading point.
+
+**Gate overshoot at turn-off.** As the gate discharges, the capacitor's top plate drains through the
+PMOS that connects it to the gate, and the bottom plate c is pulled below vss for about 0.1 ns. At
+ss_cold this puts 1.67 V across Mc, which is 50 mV above vdd (bsw_ron). A weaker discharge device or
+a stronger Mc each took it only to 1.64 V and raised R_on by 7 to 15 %, so it is left as is.
+
+**Offset from the top-plate boost.** Xstop2's boost draws its charge from the top plate, which is
+part of the summing node's island in phase 2, about 12 fC a cycle. The charge is the same at every
+vin, so it only shifted the input offset, which lin read as 7.9 mV at tt (the first cut read
+-1.0 mV). mod then read 28, 72 and 97 ones of 128 at tt, a mean error of 3.75 % of full scale. A
+4 um2 MIM capacitor (Cx) from p2 to the top plate now returns that charge. p2 rises while the top
+plate is already isolated from vcm, and it falls mostly after Xstop2 has opened, when the plate is
+cleared by vcm in phase 1. lin now reads -0.36 mV at tt, -0.60 mV at ss_cold and +0.39 mV at ff_hot, and mod
+reads 27, 71 and 96 ones, a mean error of 2.19 % (mod, tt, with Xsxa 1 um wide).
+
+**Boost after power-down.** A switch that stays closed through power-down loses its boost, and its
+gate leaks down to 1.22 V at ss_cold, 1.55 V at tt and 1.80 V at ff_hot (bsw_leak). The first open
+phase after enable recharges the capacitor, so every switch is boosted again from the first full
+cycle, well inside the sequencer's reset. The reset of Ci1 uses transmission gates for this reason.
+wake reads 9.76 us to data valid at every corner, with the first integrator within 0.26, 0.05
+and 4.35 mV of its reset level at tt, ss_cold and ff_hot.
+
+## First integrator linearity
+
+The lin bench runs the first integrator with its real input and reference switches, the 1 kohm
+source and the second integrator as its load. Each segment of four cycles clears Ci1, then
+integrates once with q = 1 and once with q = 0, at vin of 0.5, 0.7, 0.9, 1.1 and 1.3 V. The charge
+of each cycle is read as x1 minus the summing node in the following phase 1, fitted with a straight
+line over vin, and the worst deviation is referred to vin (dev_uv, at most 20 uV).
+
+| corner (schematic) | dev_uv | input offset |
+|---|---|---|
+| tt | 19.8 uV | -0.36 mV |
+| ss_cold | 6.6 uV | -0.60 mV |
+| ff_hot | 18.4 uV | +0.39 mV |
+
+The bench was checked by hand in a scratch copy at ff_hot. A diode-like leak of 100 nA at 1.3 V on
+Cs1's bottom plate, which shifts the sample at 1.3 V by about 150 uV through the source and the
+switch, raised dev_uv from about 19 to 68 uV.
+
+**Distortion that grows with temperature.** With the switches mended, the deviation that is left
+comes from the op-amp. With the op-amp replaced by an ideal gain of 10^4 in a scratch copy, lin read
+0.96 uV at ff_hot, so the switches, capacitors and bench resolve better than 1 uV. A run with vin
+stepped from 1.3 V down to 0.5 V gave the same residual at each vin as the upward run, so the
+deviation follows vin and not time. Each cycle's charge error referred to vin equals the summing
+node's distance from vcm at the end of phase 2. That distance follows x1 through the op-amp's
+finite gain, only about 60 dB at ff_hot (0.6 to 1.6 mV at the summing node per volt at x1 over 0.7
+to 1.1 V, changing by a factor of two over that range). It also carries a memory of the previous
+cycles. At tt the held summing node at x1 = 0.90 V sits 120 uV lower after an integrating cycle
+than after a reset cycle, and it drifts by 180 uV over 16 us. The op-amp's slow nodes move with it
+(at ff_hot the quasi-floating output gate moved by 1.7 mV between two such holds, and the well of
+the common-mode detector's pseudo-resistors drifted by 0.3 mV over 20 us). Both belong to the
+op-amp, which needs more gain at ff_hot and faster recovery of those nodes to reach the
+architecture's distortion budget of 5 uV.
