@@ -3,9 +3,8 @@
 
 * The gate g rides one supply above a while closed. The boost follows a and draws its charge from
 * a, so a goes on the side where that charge does no harm.
-* Every device keeps at most vdd across its oxide while settled. At turn-off at ss_cold, c dips to
-* -0.2 V for about 0.1 ns, which puts 1.67 V across Mc. Only the n+ junctions on g and the n-wells
-* on t carry more than vdd, all reverse-biased.
+* Every device keeps at most vdd across its oxide. Only the n+ junctions on g and the n-wells on t
+* carry more than vdd, all reverse-biased.
 
 * main switch, body at vss so that no junction is forward-biased over 0.5 to 1.3 V
 * The default 2 um gives R_on under 1 kohm at 1.3 V and ss_cold, where body effect raises its
@@ -23,7 +22,10 @@ XMc c onb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd
 
 * closed: c follows a, t connects to g
 XMca a g c vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMtg g x t t sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The t-to-g PMOS is 0.25 um long, because at 0.15 um it leaked about 100 nA at ff_hot with vdd
+* across it whenever the switch was open. Its slower discharge of t at turn-off also keeps c from
+* dipping below vss, which put 1.67 V across Mc at ss_cold.
+XMtg g x t t sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate of the t-to-g PMOS: vdd while open, c while closed
 * The on-gated NMOS starts the turn-on, and the g-gated one holds x at c when a is high.

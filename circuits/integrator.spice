@@ -84,7 +84,7 @@ XCi2d inn out sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1
 * Cs2a bottom plate: x1 in phase 1, vcm in phase 2
 * Bootstrapped, because x1 swings 0.6 to 1.2 V. Both boosts follow the plate, so that their
 * turn-off draws nothing from x1 or vcm. Xsxa is of minimum width, because its turn-off charge
-* dips x1 in the gap before phase 2, and 2.5 kohm still settles Cs2a in under 1 ns.
+* dips x1 in the gap before phase 2, and its 4.4 kohm at ss_cold still settles Cs2a in about 1 ns.
 Xsxa bota x1 p1d p1db vdd vss bsw w=0.42
 Xsva bota vcm p2d p2db vdd vss bsw
 

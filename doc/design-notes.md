@@ -121,45 +121,56 @@ summing node stay on the vcm-well cell (cells/sw.spice), since that node moves b
 
 | figure (schematic, default 2 um width) | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| worst R_on over 0.5 to 1.3 V | 0.478 kohm | 0.532 kohm | 0.447 kohm | bsw_ron |
-| gate drive at 1.3 V | 1.67 V | 1.52 V | 1.80 V | bsw_ron |
-| worst gate-to-channel voltage of any device | 1.80 V | 1.67 V | 1.98 V | bsw_ron |
+| worst R_on over 0.5 to 1.3 V | 0.487 kohm | 0.562 kohm | 0.449 kohm | bsw_ron |
+| gate drive at 1.3 V | 1.66 V | 1.51 V | 1.78 V | bsw_ron |
+| worst gate-to-channel voltage of any device | 1.80 V | 1.62 V | 1.98 V | bsw_ron |
 | worst terminal current, closed or open, at 0.5 and 1.3 V | 0.015 nA | 0.015 nA | 0.021 nA | bsw_leak |
 
-The first integrator's steps, read by integ, are now inside the 1 % window at every corner.
+The first integrator's steps, read by integ, are now inside the 1 % window at every corner, and
+settle_fall meets 250 ns at ss_cold (245.8 ns, against 266 ns for the first cut). Both slews stay
+below 5 V/us at ss_cold. The falling one was 4.73 V/us in the first cut, and the rising one was
+5.27 V/us, because the vcm wells then clamped the summing node during the bench's 1.6 V step, at
+the cost of the charge they passed. Now the node swings below vss (-0.25 V at tt) and the op-amp
+recovers more slowly.
 
 | integ (schematic) | step_rise_v | step_fall_v | slew_rise_vus | slew_fall_vus |
 |---|---|---|---|---|
-| tt | 0.4018 | -0.3998 | 8.03 | 6.86 |
+| tt | 0.4016 | -0.3999 | 8.03 | 6.87 |
 | ss_cold | 0.3991 | -0.4019 | 4.89 | 4.94 |
-| ff_hot | 0.4025 | -0.3999 | 19.6 | 9.26 |
-| ss_cold at 85 C | 0.3997 | -0.4039 | 5.54 | 5.03 |
+| ff_hot | 0.4019 | -0.4003 | 19.5 | 9.28 |
+| ss_cold at 85 C | 0.3996 | -0.4038 | 5.54 | 5.03 |
 
 **Forward-biased vcm wells.** The first cut used the vcm-well switch wherever a node sat near vcm,
 and its wells conducted as soon as a terminal left the 0.7 to 1.1 V window. A closed switch at 0.5 V
 passed 466 nA at ff_hot (sw_leak), exponential in vin, and the lin bench read 486 uV of deviation
 from a straight line at tt. The bootstrapped switch leaks 0.021 nA at ff_hot (bsw_leak), and lin
-now reads 19.8 uV at tt.
+now reads 19.6 uV at tt.
 
 **Charge lost at ss, 1.62 V, 85 C.** The integ bench steps Cs1's bottom plate by 1.6 V, which kicks
 the summing node and the top plate by up to 1.2 V before the op-amp responds (down to -0.25 V and up
 to 1.47 V in that run). The vcm wells of the top-plate and reset switches conducted during the kick,
 and the first cut's steps were +0.359 and -0.327 V, with a falling slew of 4.17 V/us. With the
-bootstrapped switches and the transmission-gate reset, the same crossing gives +0.3997 and
--0.4039 V and 5.03 V/us.
+bootstrapped switches and the transmission-gate reset, the same crossing gives +0.3996 and
+-0.4038 V and 5.03 V/us.
 
 **Output dip read as step error.** The integ bench takes each step's starting level 5 ns before p2d.
 At that moment x1 was still recovering from the charge that the Cs2a switch (Xsxa) puts on it when
 it opens at the end of p1d. The vcm-well switch (24 um NMOS and 32 um PMOS) dipped x1 by 29 mV at
 ss_cold and 85 C, and a 2 um bootstrapped switch by 7 mV. With a 1 um switch integ still read
 +0.4044 V at tt and +0.4079 and -0.3950 V at ff_hot, 4 to 8 mV beyond the steps taken from the held
-level before to the settled level after. Xsxa is now of minimum
-width (0.42 um, about 2.5 kohm with Cs2a's 0.25 pF), which leaves under 1 mV at the reading point.
+level before to the settled level after. Xsxa is now of minimum width (0.42 um), which leaves
+under 1 mV at the reading point. Its R_on is 4.36 kohm at ss_cold (bsw_ron with the switch at
+0.42 um, in a scratch copy), about 1.1 ns with Cs2a.
+
+**Power-down current of 200 nA.** The PMOS that connects the boost capacitor to the gate was first
+0.15 um long. Whenever a switch is open it holds vdd between source and drain with zero gate drive,
+and at ff_hot it leaked about 100 nA, so pd read 199.7 nA against 16.5 nA for the first cut. It is
+now 0.25 um long, and pd reads 10.7 nA at ff_hot.
 
 **Gate overshoot at turn-off.** As the gate discharges, the capacitor's top plate drains through the
-PMOS that connects it to the gate, and the bottom plate c is pulled below vss for about 0.1 ns. At
-ss_cold this puts 1.67 V across Mc, which is 50 mV above vdd (bsw_ron). A weaker discharge device or
-a stronger Mc each took it only to 1.64 V and raised R_on by 7 to 15 %, so it is left as is.
+same PMOS, and the bottom plate c was pulled below vss for about 0.1 ns. At ss_cold this put 1.67 V
+across Mc, 50 mV above vdd (bsw_ron). The longer PMOS drains the top plate more slowly, and the
+worst gate-to-channel voltage is now 1.62 V at ss_cold.
 
 **Offset from the top-plate boost.** Xstop2's boost draws its charge from the top plate, which is
 part of the summing node's island in phase 2, about 12 fC a cycle. The charge is the same at every
@@ -167,15 +178,15 @@ vin, so it only shifted the input offset, which lin read as 7.9 mV at tt (the fi
 -1.0 mV). mod then read 28, 72 and 97 ones of 128 at tt, a mean error of 3.75 % of full scale. A
 4 um2 MIM capacitor (Cx) from p2 to the top plate now returns that charge. p2 rises while the top
 plate is already isolated from vcm, and it falls mostly after Xstop2 has opened, when the plate is
-cleared by vcm in phase 1. lin now reads -0.36 mV at tt, -0.60 mV at ss_cold and +0.39 mV at ff_hot, and mod
-reads 27, 71 and 96 ones, a mean error of 2.19 % (mod, tt, with Xsxa 1 um wide).
+cleared by vcm in phase 1. lin now reads -0.52 mV at tt, -0.67 mV at ss_cold and +0.09 mV at
+ff_hot, and mod reads 27, 71 and 96 ones at tt, a mean error of 2.19 % of full scale.
 
 **Boost after power-down.** A switch that stays closed through power-down loses its boost, and its
-gate leaks down to 1.22 V at ss_cold, 1.55 V at tt and 1.80 V at ff_hot (bsw_leak). The first open
+gate leaks down to 1.22 V at ss_cold, 1.46 V at tt and 1.80 V at ff_hot (bsw_leak). The first open
 phase after enable recharges the capacitor, so every switch is boosted again from the first full
 cycle, well inside the sequencer's reset. The reset of Ci1 uses transmission gates for this reason.
-wake reads 9.76 us to data valid at every corner, with the first integrator within 0.26, 0.05
-and 4.35 mV of its reset level at tt, ss_cold and ff_hot.
+wake reads 9.76 us to data valid at every corner, with the first integrator within 0.21, 0.19
+and 4.40 mV of its reset level at tt, ss_cold and ff_hot.
 
 ## First integrator linearity
 
@@ -187,9 +198,9 @@ line over vin, and the worst deviation is referred to vin (dev_uv, at most 20 uV
 
 | corner (schematic) | dev_uv | input offset |
 |---|---|---|
-| tt | 19.8 uV | -0.36 mV |
-| ss_cold | 6.6 uV | -0.60 mV |
-| ff_hot | 18.4 uV | +0.39 mV |
+| tt | 19.6 uV | -0.52 mV |
+| ss_cold | 6.7 uV | -0.67 mV |
+| ff_hot | 17.4 uV | +0.09 mV |
 
 The bench was checked by hand in a scratch copy at ff_hot. A diode-like leak of 100 nA at 1.3 V on
 Cs1's bottom plate, which shifts the sample at 1.3 V by about 150 uV through the source and the
