@@ -38,17 +38,11 @@ Cw2d p2d 0 20f
 Cw2db p2db 0 20f
 Cwpc pc 0 10f
 
-* Input: cycles 0 and 1 set the previous decision 20 mV to one side of the bisection's test level
-* in cycle 2, and cycles 3 to 6 step 1 mV past the rising and falling trip points in turn. The
-* first decision is taken in cycle 1, since pc starts one cycle after en is sampled. The signal comes through
-* 2 kohm onto 0.25 pF, as from the second integrator.
-.param side=-20m test=0 rise_trip=0 fall_trip=0
-vpattern inp_src vcm pwl(0 {test+side}
-+ {100n+2*tclk} {test+side} {100n+2*tclk+1n} {test}
-+ {100n+3*tclk} {test} {100n+3*tclk+1n} {rise_trip+1m}
-+ {100n+4*tclk} {rise_trip+1m} {100n+4*tclk+1n} {fall_trip-1m}
-+ {100n+5*tclk} {fall_trip-1m} {100n+5*tclk+1n} {rise_trip+1m}
-+ {100n+6*tclk} {rise_trip+1m} {100n+6*tclk+1n} {fall_trip-1m})
+* Input: cycles 0 and 1 set the previous decision 20 mV to one side of the test level in cycle 2.
+* The first decision is taken in cycle 1, since pc starts one cycle after en is sampled. The
+* signal comes through 2 kohm onto 0.25 pF, as from the second integrator.
+.param side=-20m test=0
+vpattern inp_src vcm pwl(0 {test+side} {100n+2*tclk} {test+side} {100n+2*tclk+1n} {test})
 rinp inp_src inp 2k
 cinp inp 0 0.25p
 rinn vcm inn 50
@@ -103,42 +97,40 @@ foreach previous -0.02 0.02
 end
 echo trip points $rise_trip $fall_trip
 
-* decisions 1 mV past each trip point, after a 0 in cycle 2
-* Same step limit as the bisection, since a finer one moves the trip point by about 1 mV.
-alterparam side = 0
-let low_level = $rise_trip - 0.02
-set low_level = "$&low_level"
-alterparam test = $low_level
-alterparam rise_trip = $rise_trip
-alterparam fall_trip = $fall_trip
-reset
-tran 5n 6.9u
-let half = v(vdd)[0]/2
+* decisions 1 mV past each trip point, with the bisection's own history and step limit
+* The comparator keeps about 1 mV of memory of its earlier inputs, so a different history can
+* move the trip point by more than the overdrive.
 let offset_mv = 1e3*($rise_trip + $fall_trip)/2
 let hysteresis_mv = 1e3*($rise_trip - $fall_trip)
-let margin = 1
-let decide = 0
-let cycle = 3
-while cycle < 7
-  let from = 100e-9 + (cycle + 0.25)*$tclk
+set margin = 1
+set decide = 0
+foreach previous -0.02 0.02
+  alterparam side = $previous
+  if $previous < 0
+    let level = $rise_trip + 0.001
+  else
+    let level = $fall_trip - 0.001
+  end
+  set level = "$&level"
+  alterparam test = $level
+  reset
+  tran 5n 3.05u
+  let half = v(vdd)[0]/2
+  let from = 100e-9 + 2.25*$tclk
   meas tran t_pc when v(pc)=$&half rise=1 td=$&from
   meas tran t_p2d when v(p2d)=$&half rise=1 td=$&from
-  let odd = cycle - 2*floor(cycle/2)
-  if odd > 0.5
+  if $previous < 0
     meas tran t_q when v(q)=$&half rise=1 td=$&from
   else
     meas tran t_q when v(q)=$&half fall=1 td=$&from
   end
-  if t_p2d - t_q < margin
-    let margin = t_p2d - t_q
-  end
-  if t_q - t_pc > decide
-    let decide = t_q - t_pc
-  end
-  let cycle = cycle + 1
+  let margin = min($margin, t_p2d - t_q)
+  let decide = max($decide, t_q - t_pc)
+  set margin = "$&margin"
+  set decide = "$&decide"
 end
-let margin_ns = margin*1e9
-let decide_ns = decide*1e9
+let margin_ns = $margin*1e9
+let decide_ns = $decide*1e9
 print offset_mv hysteresis_mv margin_ns decide_ns
 .endc
 .end
