@@ -49,20 +49,20 @@ $(GDS): layout/opamp.py
 	fi
 
 # run the whole circuit at the typical corner
-tt: tools cosim
+tt: tools cosim gds
 	signoff sim signoff/cumbra.toml mod --corner tt
 	signoff sim signoff/cumbra.toml wake --corner tt
 	signoff sim signoff/cumbra.toml pd --corner tt
 
 # run the whole modulator on transistors with a -3 dBFS tone, the three corners side by side
-tone: tools cosim
-	signoff sim signoff/cumbra.toml tone --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/tone
+tone: tools cosim gds
+	signoff sim signoff/cumbra.toml tone --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(BUILD)/tone
 
 # run each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
-CROSSING_BENCHES := opamp_dc opamp_loop bias_corners startup clkgen comparator refsw sw_ron tgate_ron integ pm
+CROSSING_BENCHES := opamp_dc opamp_loop bias_corners startup clkgen comparator refsw sw_ron tgate_ron bsw_ron integ pm lin
 
-crossings: tools
+crossings: tools cosim gds
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out $(BUILD)/crossings
 
 # test the SNDR measurement

@@ -38,11 +38,12 @@ Cw2d p2d 0 20f
 Cw2db p2db 0 20f
 Cwpc pc 0 10f
 
-* Input: cycles 0 and 1 set the previous decision 20 mV to one side of the test level in cycle 2.
-* The first decision is taken in cycle 1, since pc starts one cycle after en is sampled. The
-* signal comes through 2 kohm onto 0.25 pF, as from the second integrator.
-.param side=-20m test=0
-vpattern inp_src vcm pwl(0 {test+side} {100n+2*tclk} {test+side} {100n+2*tclk+1n} {test})
+* Input: cycles 0 and 1 sit 200 mV to one side, beyond any trip point, to set the previous
+* decision, and cycle 2 carries the test level. The first decision is taken in cycle 1, since pc
+* starts one cycle after en is sampled. The signal comes through 2 kohm onto 0.25 pF, as from the
+* second integrator.
+.param side=-200m test=0
+vpattern inp_src vcm pwl(0 {side} {100n+2*tclk} {side} {100n+2*tclk+1n} {test})
 rinp inp_src inp 2k
 cinp inp 0 0.25p
 rinn vcm inn 50
@@ -68,8 +69,12 @@ set num_threads=1
 * Each analysis opens a new plot, so the bisections keep their state in shell variables.
 set tclk = 976.5625e-9
 
-* find each trip point to 0.375 mV within +-96 mV: rising after a 0, falling after a 1
-foreach previous -0.02 0.02
+* Find each trip point to 0.375 mV within +-96 mV, rising after a 0 and falling after a 1, then
+* time a decision 1 mV past it with the same history and step limit. A decision that does not
+* flip there reads a margin of -1 s.
+set margin = 1
+set decide = 0
+foreach previous -0.2 0.2
   alterparam side = $previous
   set low = -0.096
   set high = 0.096
@@ -91,44 +96,47 @@ foreach previous -0.02 0.02
   let middle = ($low + $high)/2
   if $previous < 0
     set rise_trip = "$&middle"
+    let level = middle + 1e-3
   else
     set fall_trip = "$&middle"
-  end
-end
-echo trip points $rise_trip $fall_trip
-
-* decisions 1 mV past each trip point, with the bisection's own history and step limit
-* The comparator keeps about 1 mV of memory of its earlier inputs, so a different history can
-* move the trip point by more than the overdrive.
-let offset_mv = 1e3*($rise_trip + $fall_trip)/2
-let hysteresis_mv = 1e3*($rise_trip - $fall_trip)
-set margin = 1
-set decide = 0
-foreach previous -0.02 0.02
-  alterparam side = $previous
-  if $previous < 0
-    let level = $rise_trip + 0.001
-  else
-    let level = $fall_trip - 0.001
+    let level = middle - 1e-3
   end
   set level = "$&level"
   alterparam test = $level
   reset
   tran 5n 3.05u
   let half = v(vdd)[0]/2
-  let from = 100e-9 + 2.25*$tclk
-  meas tran t_pc when v(pc)=$&half rise=1 td=$&from
-  meas tran t_p2d when v(p2d)=$&half rise=1 td=$&from
-  if $previous < 0
-    meas tran t_q when v(q)=$&half rise=1 td=$&from
-  else
-    meas tran t_q when v(q)=$&half fall=1 td=$&from
+  let read_at = 100e-9 + 2.95*$tclk
+  meas tran q_read find v(q) at=$&read_at
+  let flipped = q_read gt half
+  if $previous > 0
+    let flipped = q_read lt half
   end
-  let margin = min($margin, t_p2d - t_q)
-  let decide = max($decide, t_q - t_pc)
+  set gap = -1
+  set wait = 1
+  if flipped > 0.5
+    let from = 100e-9 + 2.25*$tclk
+    meas tran t_pc when v(pc)=$&half rise=1 td=$&from
+    meas tran t_p2d when v(p2d)=$&half rise=1 td=$&from
+    if $previous < 0
+      meas tran t_q when v(q)=$&half rise=1 td=$&from
+    else
+      meas tran t_q when v(q)=$&half fall=1 td=$&from
+    end
+    let gap = t_p2d - t_q
+    let wait = t_q - t_pc
+    set gap = "$&gap"
+    set wait = "$&wait"
+  end
+  let margin = min($margin, $gap)
+  let decide = max($decide, $wait)
   set margin = "$&margin"
   set decide = "$&decide"
 end
+echo trip points $rise_trip $fall_trip
+
+let offset_mv = 1e3*($rise_trip + $fall_trip)/2
+let hysteresis_mv = 1e3*($rise_trip - $fall_trip)
 let margin_ns = $margin*1e9
 let decide_ns = $decide*1e9
 print offset_mv hysteresis_mv margin_ns decide_ns

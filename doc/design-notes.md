@@ -161,6 +161,22 @@ samples then missed the comparator's flip 1 mV past the trip point and gave no m
 keeps the default reltol of 1e-4, which puts the trip point within 0.8 mV of the 0.2 ns run in
 89 s a sample instead of 270 s.
 
+**Previous decision not set past a 20 mV offset.** The deck first set the previous decision with
+cycles 0 and 1 at 20 mV below (or above) the test level. Where the offset passed 20 mV, as in a
+third of the mismatch samples, those cycles decided the other way, so the search ran with the wrong
+history and the decision it timed had no edge to find. Cycles 0 and 1 now sit at 200 mV to the
+side.
+
+**Margin run disagreed with the bisection.** A separate run 1 mV past each trip point, after a
+different input history or with finer time steps, missed the comparator's flip in one to three of
+ten samples, because the trip point moves by about 1 mV with both. The deck now times the last step
+of each bisection that flipped the decision, which lies 0.19 to 0.56 mV past the trip point and so
+decides more slowly than a 1 mV overdrive.
+
+**A comparison in `let` wrote a file.** In a control block, `let flipped = q_read > half` is read
+as `let flipped = q_read` with its output sent to a file named half, so the flag held the voltage
+itself. Comparisons in `let` use `gt` and `lt`, and `>` is safe only inside `if`.
+
 ## Bootstrapped switches
 
 Every switch of the integrators whose terminal leaves the 0.7 to 1.1 V window is now a bootstrapped
