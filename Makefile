@@ -71,7 +71,7 @@ unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # sign off every configuration, then list what is still open
-test: tools cosim unit
+test: tools cosim gds unit
 	@status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

@@ -60,8 +60,9 @@ Cwq q 0 15f
 
 .save v(q) v(pc) v(p2d) v(vdd)
 
-* Keep the default tolerance of 1e-4. At 1e-3 the tolerance on a node is about 2 mV, and the
-* trip points came out up to 35 mV away from a run with 0.2 ns steps.
+* Tight tolerance, since the decision at 1 mV must not move with the time steps. At 1e-4 a level
+* 1 mV past the trip point still decided the wrong way in three of ten samples.
+.options reltol=1e-5
 
 .control
 set num_threads=1

@@ -167,11 +167,12 @@ third of the mismatch samples, those cycles decided the other way, so the search
 history and the decision it timed had no edge to find. Cycles 0 and 1 now sit at 200 mV to the
 side.
 
-**Margin run disagreed with the bisection.** A separate run 1 mV past each trip point, after a
-different input history or with finer time steps, missed the comparator's flip in one to three of
-ten samples, because the trip point moves by about 1 mV with both. The deck now times the last step
-of each bisection that flipped the decision, which lies 0.19 to 0.56 mV past the trip point and so
-decides more slowly than a 1 mV overdrive.
+**Decisions at 1 mV moved with the time steps.** A run 1 mV past each trip point, with the
+bisection's own input history, still decided the wrong way in three of ten samples at tt, and the
+bisection's own steps were not monotonic within about 1 mV. At reltol = 1e-4 the numerical error
+of the StrongARM's regeneration is worth about 1 mV at its input. The deck now runs at
+reltol = 1e-5, where every sample decides as expected, the hysteresis reads 0 within the 0.375 mV
+step (it read up to 1.9 mV before), and a sample takes about 2 minutes.
 
 **A comparison in `let` wrote a file.** In a control block, `let flipped = q_read > half` is read
 as `let flipped = q_read` with its output sent to a file named half, so the flag held the voltage
