@@ -14,8 +14,14 @@ Vrefn vrefn_src 0 {vrefn}
 Rrefn vrefn_src vrefn 50
 Crefn vrefn 0 100p
 
-* phase levels, phase 2 first; the control block swaps them for phase 1
-Vphase2 level2 0 {vdd}
+* Supply of the switch networks, one vcm above vdd. An operating point leaves the bootstrapped
+* switches' boost capacitors open, so a closed switch's gate settles at its network supply and its
+* phase level. At vdd + vcm that is one supply above a terminal at vcm, where the boost holds it.
+Vnet vnet_src 0 {vdd+vcm}
+Rnet vnet_src vdd_net 1
+
+* phase levels at the network supply, phase 2 first; the control block swaps them for phase 1
+Vphase2 level2 0 {vdd+vcm}
 Vphase1 level1 0 0
 Rp2 level2 p2 1k
 Rp2d level2 p2d 1k
@@ -38,15 +44,17 @@ Rq low q 1k
 Xbias ib1 ib2 en vdd 0 bias
 
 * first integrator, the loop opened at its op-amp's inverting input
-Xnet1 vcm vcm vrefp vrefn q inn1 x1 p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 integrator1_net
-Rdc1 x1 inn1 1e12
+* 100 Mohm sets the DC level against the junction leakage of the summing node's switches, which
+* drove the op-amp to a rail through 1 Tohm. Its pole lies below 300 Hz, far under the crossover.
+Xnet1 vcm vcm vrefp vrefn q inn1 x1 p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd_net 0 integrator1_net
+Rdc1 x1 inn1 100meg
 Vinj1 amp1 inn1 dc 0 ac 1
 Xamp1 vcm amp1 x1 ib1 pd vdd 0 opamp
 Cwx1 x1 0 15f
 
 * second integrator, loaded by the first through its own sampling switch
-Xnet2 x1 vcm vrefp vrefn q inn2 x2 p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 integrator2_net
-Rdc2 x2 inn2 1e12
+Xnet2 x1 vcm vrefp vrefn q inn2 x2 p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd_net 0 integrator2_net
+Rdc2 x2 inn2 100meg
 Vinj2 amp2 inn2 dc 0 ac 1
 Xamp2 vcm amp2 x2 ib2 pd vdd 0 opamp2
 Cwx2 x2 0 15f
@@ -57,7 +65,7 @@ Xcmp x2 vcm low high qc qcb vdd 0 comparator
 .control
 set num_threads=1
 
-* supply level, for the phase swap below
+* phase level, for the phase swap below
 op
 let vsupply = v(level2)
 set supply = "$&vsupply"

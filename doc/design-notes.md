@@ -178,6 +178,17 @@ step (it read up to 1.9 mV before), and a sample takes about 2 minutes.
 as `let flipped = q_read` with its output sent to a file named half, so the flag held the voltage
 itself. Comparisons in `let` use `gt` and `lt`, and `>` is safe only inside `if`.
 
+**Loop gain measured with floating boosted gates.** The pm bench's operating point leaves the
+bootstrapped switches' boost capacitors open, so each closed switch's gate settled near vdd by
+leakage, one threshold short of its boosted level, and at ss_cold the top-plate switch was off.
+The bench now feeds the switch networks and their phase levels from vdd + vcm, which puts a closed
+switch's gate one supply above a terminal at vcm, as the boost does while switching.
+
+**Op-amp driven to a rail by junction leakage.** With the bootstrapped switches the summing node
+leaks to vss through their n+ junctions, and the pm bench's 1 Tohm DC feedback turned picoamperes
+into volts, so the first op-amp sat at a rail with a loop gain of -27 dB at 100 Hz (pm, tt). The
+feedback resistor is now 100 Mohm, whose pole lies below 300 Hz.
+
 ## Bootstrapped switches
 
 Every switch of the integrators whose terminal leaves the 0.7 to 1.1 V window is now a bootstrapped
