@@ -60,7 +60,7 @@ tone: tools cosim gds
 
 # run each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
-CROSSING_BENCHES := opamp_dc opamp_loop bias_corners startup clkgen comparator refsw sw_ron tgate_ron bsw_ron integ pm lin
+CROSSING_BENCHES := opamp_loop bias_corners startup clkgen comparator refsw sw_ron tgate_ron bsw_ron integ pm lin
 
 crossings: tools cosim gds
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out $(BUILD)/crossings

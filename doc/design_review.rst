@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit was built, and the findings R1 to R11 below come from that
 review. I4-1 is a case from a second reading of the plan. Each row gives the failing case, its
 severity, the fix that is in the circuit or the bench, and the run that covers it with its result.
-Every figure is from a schematic simulation in ngspice, run with
-``signoff sim signoff/cumbra.toml BENCH --corner CORNER`` or within ``signoff run`` (the rows marked
-with a locked row name). Nothing here eases a limit of the specification.
+The figures in this first table are from schematic simulations of the first cut in ngspice, run
+with ``signoff sim signoff/cumbra.toml BENCH --corner CORNER`` or within ``signoff run`` (the rows
+marked with a locked row name). Where the revision changed the answer, the state names the row of
+the second table that takes over. Nothing here eases a limit of the specification.
 
 The states are *met* (the run holds the budget at the corners named), *pending* (listed in
 signoff/pending with its reason) and *later* (the part that covers it is not built yet).
@@ -40,7 +41,7 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - sw_leak at ff_hot: 466 nA from vcm through a closed switch at 0.5 V, 238 nA at 1.3 V;
        7.3 nA at tt. The currents flow between driven nodes while converting, and pd (below)
        shows that power-down stays within its limit with the input at +0.5 FS.
-     - open, noted
+     - fixed in the revision, see C4
    * - R2
      - Op-amp quiescent current passes 12 uA at ff_hot, because the beta multiplier gives 1.35
        times its tt current there.
@@ -73,7 +74,7 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - opamp_slew (op-amp alone, only inn stepping): 9.4 and 7.7 V/us at tt, 5.2 and 5.1 at
        ss_cold, 18.7 and 12.2 at ff_hot (rise and fall), short of the bench's own 10 V/us.
        Rows slew_rise and slew_fall: 12.6 and 6.4 V/us at tt, 5.5 and 4.78 at ss_cold.
-     - pending (slew_fall at ss_cold)
+     - met in the revision, see C2
    * - R6
      - The noise budget missed the op-amp's sampled thermal noise and was written at 27 C.
      - fails rows
@@ -81,7 +82,7 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - opamp_noise at tt: 17.7 uV in band from 20 Hz to 4 kHz (budget 4 uV), sampled term
        13.3 uV against 7.2 uV from 4kT beta (1 + alpha)/(3 Cc OSR); 18.6 and 15.9 uV at ff_hot.
        The in-band noise is most likely flicker of the pair and loads, which needs more area.
-     - later (row sndr comes with the model), over budget
+     - pending in the revision, see C1
    * - R7
      - The settling budget had no margin and left out the pair's input capacitance.
      - fails rows
@@ -92,7 +93,7 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
        32.6, 44.6 and 26.1 ns with 9.0, 5.8 and 10.1 % overshoot.
        Rows settle_rise and settle_fall: 176 and 193 ns at tt, 184 and 267 ns at ss_cold, where
        beta times GBW is 3.1 MHz (opamp_loop).
-     - pending (settle_fall at ss_cold)
+     - met in the revision, see C2
    * - R8
      - The comparator's SR latch has no defined state in power-down or reset.
      - fails rows
