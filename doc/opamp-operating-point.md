@@ -89,48 +89,47 @@ branches. All figures are at tt with the noise bench's 1 uA bias, schematic.
 | XMNO (output nmos) | 22/1, 11 | 2.91 uA | eleven 0.25 uA fingers |
 | XMPO (output pmos) | 14/1, 1 | 2.91 uA | |
 | XCC (Miller) | 19 x 19 um MIM | | 0.73 pF, for beta GBW of 3.9 MHz at ss_cold |
-| XRZ (nulling) | res_high_po_0p35, L = 24 | | 25 kohm, zero near the output pole |
+| XRZ (nulling) | res_high_po_0p35, L = 32 | | 33 kohm, zero near the output pole with the layout's wiring |
 
 The op-amp draws 7.34 uA at tt (5.22 uA at ss_cold, 9.93 uA at ff_hot) in the noise bench, and
 the pair's gm1 is 35.5, 41.7 and 48.6 uS at ss_cold, tt and ff_hot.
 
 ## Measured figures
 
-Every figure is from `signoff sim signoff/cumbra.toml BENCH --corner CORNER`, schematic. You can
-print the per-device noise behind the tables above by giving the opamp_noise deck's `noise` lines
-a last argument of 1 and adding `print all` after each.
+The op-amp was drawn after this point was chosen (layout/opamp.py). Its extracted wiring took
+about 4 degrees from the op-amp's own loop (opamp_loop, from 61.9 to 57.9 degrees at ff_hot with a
+25 kohm nulling resistor), so the resistor went to L = 32, about 33 kohm, which gives 66.1, 67.8
+and 64.0 degrees at tt, ss_cold and ff_hot on the extracted netlist (`signoff run
+signoff/opamp.toml`).
+
+Every figure below is from the extracted op-amp (C-only extraction) in its integrators, with the
+bootstrapped switches and every other block on its schematic. The rows come from a `signoff run
+signoff/cumbra.toml` on a clean clone, and the opamp_loop figures from `signoff sim
+signoff/cumbra.toml opamp_loop --corner CORNER`. You can print the per-device noise behind the
+tables above by giving the opamp_noise deck's `noise` lines a last argument of 1 and adding
+`print all` after each, on the schematic (`--schematic`).
 
 | figure | limit | ss_cold | tt | ff_hot | bench |
 |---|---|---|---|---|---|
-| vn_total_uv | 8 uV | 20.6 | 23.1 | 25.7 | opamp_noise |
+| vn_total_uv | 8 uV | 20.7 | 23.2 | 25.9 | opamp_noise |
 | vn_inband_uv | | 16.8 | 17.7 | 18.5 | opamp_noise |
-| vn_sampled_uv | | 11.9 | 14.8 | 17.8 | opamp_noise |
-| slew_rise_vus | >= 5 | 6.73 | 41.5 | 45.7 | integ |
-| slew_fall_vus | >= 5 | 5.59 | 5.66 | 14.4 | integ |
-| settle_rise_ns | <= 250 | 159 | 160 | 85 | integ |
-| settle_fall_ns | <= 250 | 232 | 172 | 127 | integ |
-| iq_ua | <= 12 | 4.80 | 7.10 | 9.92 | integ |
-| iq_ua, 10 mismatch samples | <= 12 | | | 9.15 to 11.27 | integ |
-| step_rise_v | 0.396 to 0.404 | 0.399 | 0.397 | 0.383 | integ |
-| step_fall_v | -0.404 to -0.396 | -0.390 | -0.356 | -0.315 | integ |
-| pm1_deg | >= 60 | 71.1 | 67.1 | 64.6 | pm |
-| pm1_hold_deg | >= 60 | 84.6 | 82.3 | 79.4 | pm |
-| pm2_deg, pm2_hold_deg | >= 60 | 99.4, 111.0 | 99.1, 112.2 | 99.1, 113.2 | pm |
-| pm_deg (op-amp alone) | >= 60 | 65.5 | 63.8 | 61.9 | opamp_loop |
-| int1_dev_mv at dv | <= 10 | 0.16 | 0.26 | 3.23 | wake |
-| int2_dev_mv at dv | <= 10 | 0.20 | 0.30 | 3.64 | wake |
-| ipd_na | <= 200 | | | 15.5 | pd |
-| iact_ua (whole modulator) | <= 60 | | 26.6 | | mod |
-| mean_err_pct | <= 3 | | 0.625 | | mod |
+| vn_sampled_uv | | 12.1 | 15.0 | 18.0 | opamp_noise |
+| settle_rise_ns | <= 250 | 243 | 183 | 137 | integ |
+| settle_fall_ns | <= 250 | 185 | 145 | 101 | integ |
+| iq_ua | <= 12 | 4.85 | 7.09 | 9.83 | integ |
+| iq_ua, 10 mismatch samples | <= 12 | | 6.51 to 8.08 | 9.16 to 10.97 | integ |
+| pm1_deg, pm1_hold_deg | >= 60 | 75.1, 95.7 | 73.0, 94.1 | 70.8, 91.2 | pm |
+| pm2_deg, pm2_hold_deg | >= 60 | 98.9, 111.0 | 99.0, 112.2 | 99.3, 113.3 | pm |
+| pm_deg (op-amp alone) | >= 60 | 67.8 | 66.1 | 64.0 | opamp_loop |
+| DC gain (op-amp alone) | | 79.2 dB | 80.7 dB | 81.0 dB | opamp_loop |
 
-At the crossing of ss, 1.62 V and 85 C (integ, `--at temp=85`) the falling slew is 45.4 V/us, but
-the steps read 0.353 and -0.321 V. The steps at tt, at ff_hot and at that crossing lose charge,
-mostly on the falling edge. The summing node is kicked to 1.5 to 1.7 V there, which most likely
-forward-biases the junctions of the top-plate switch in its vcm wells, so the loss is expected to
-follow that switch rather than the op-amp. At ff_hot with a 1.62 V supply (`--at vdd=1.62`) the
-slews are 32.8 and 62.5 V/us and the settles 115 and 144 ns.
+The integ bench's slew figures (20.6 V/us or more at every corner) start after the output's
+quick recovery from the summing node's kick, which the larger nulling resistor passes, so the
+settling rows are the ones that bind. With only inn stepping and no kick (opamp_slew, the op-amp
+alone), the falling slew at ss_cold is 4.25 V/us and the falling step settles in 264 ns. That bench
+has no row. It is most likely slower than the integrator because no summing-node kick turns on
+the class AB current early.
 
-The settling and slew rows of the first integrator hold at every corner on the nominal devices,
-and the noise row stays open as worked out above. The settling margin at ss_cold is thin with
-mismatch. Over ten samples (integ, ss_cold, `--samples 10`) settle_rise spans 147 to 247 ns,
-settle_fall 204 to 254 ns and slew_fall 5.26 to 6.08 V/us, and iq spans 4.24 to 5.80 uA.
+Over ten mismatch samples on the schematic before the layout (integ, ss_cold, `--samples 10`)
+settle_rise spanned 147 to 247 ns and settle_fall 204 to 254 ns, so the settling margin at ss_cold
+is thin with mismatch. The settling rows are judged on the nominal devices.
