@@ -137,11 +137,150 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
        and 2.1 nA from vin (at +0.5 FS).
      - met
 
+Review of the first cut
+-----------------------
+
+The first cut was reviewed with its measured figures, and the findings C1 to C10 below come from
+that review. V1 to V3 are the findings of the review of the revised plan. The revision's figures are
+from ngspice on the extracted first op-amp (C-only extraction of layout/opamp.py) with every other
+block on its schematic, run with ``signoff sim signoff/cumbra.toml BENCH --corner CORNER`` or within
+``signoff run`` where a locked or own row is named. The crossings are runs of ``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 22 30 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+     - state
+   * - C1
+     - The first op-amp adds about 22 uV of input-referred noise (in band and sampled), against the
+       8 uV share that leaves the sndr row about 0.8 dB.
+     - fails rows (sndr)
+     - The operating point was worked out first (doc/opamp-operating-point.md). Within the 12 uA
+       row no point of this input stage closes 8 uV: the pair would need 152 uS at ss_cold, about
+       22 uA at ff_hot. Larger pair and loads were tried and raised the sampled term through the
+       follower's noise on the common source (design notes, "Op-amp noise and settling"). The
+       chosen point keeps the stage and trades noise for settling: Cc 0.73 pF, nulling resistor
+       33 kohm.
+     - opamp_noise, row opamp_noise_total: 23.2, 20.7 and 25.9 uV at tt, ss_cold and ff_hot
+       (in band 17.7, 16.8, 18.5 uV; sampled 15.0, 12.1, 18.0 uV).
+     - pending after four recorded attempts
+   * - C2
+     - settle_fall failed at ss_cold on a slow tail, and slew_fall read 4.78 V/us there.
+     - fails rows
+     - The tail was linear recovery at a loop bandwidth of 3.1 MHz, not the quasi-floating gate
+       (chains of three and seven devices gave 252 and 282 ns). A smaller Cc raises beta times
+       GBW, and the nulling resistor holds the margin with the layout's wiring.
+     - Rows settle_rise and settle_fall: 183 and 145 ns at tt, 243 and 185 ns at ss_cold, 137
+       and 101 ns at ff_hot. Rows slew_rise and slew_fall: at least 20.6 V/us at every corner.
+       The 20 to 80 % slope now starts after the output's quick recovery from the summing node's
+       kick, which the larger nulling resistor passes, so it reads far above the op-amp's own
+       large-signal slew (opamp_slew); the settling rows are the ones that bind.
+     - met, with 7 ns of margin on settle_rise at ss_cold
+   * - C3
+     - At ss, 1.62 V, 85 C a step lost 10 to 18 % of its charge.
+     - fails rows
+     - The charge went into the vcm wells of the top-plate switches, which the summing node's
+       kick of up to 1.2 V forward-biased. The top-plate and plate switches are now bootstrapped
+       NMOS switches with their bodies at vss (cells/bsw.spice), and Ci1's reset is six
+       transmission gates.
+     - Rows step_rise_ss_hot, step_fall_ss_hot and slew_fall_ss_hot: +0.3992 and -0.4036 V,
+       111 V/us.
+     - met
+   * - C4
+     - The input switch and Cs2b's plate switch kept their wells at vcm, and passed 466 nA at
+       ff_hot through a closed switch at 0.5 V.
+     - distortion
+     - Bootstrapped NMOS switches with their bodies at vss for every switch whose terminal leaves
+       0.7 to 1.1 V (Xsin, Xstop1, Xstop2, Xsxa, Xsva, Xsvb).
+     - bsw_ron: at most 0.487, 0.562 and 0.449 kohm over 0.5 to 1.3 V at tt, ss_cold and ff_hot,
+       no device above vdd across its oxide. bsw_leak: at most 0.021 nA.
+     - met
+   * - C5
+     - iq_mismatch at tt spread 17 %, which crosses 12 uA at ff_hot.
+     - fails rows
+     - The output branch takes 2.75 uA instead of 3 uA.
+     - Row iq: 7.09, 4.85 and 9.83 uA at tt, ss_cold and ff_hot. Row iq_mismatch_ff_hot:
+       9.16 to 10.97 uA over ten samples.
+     - met
+   * - C6
+     - Nothing measured the loops in phase 1, where the first integrator holds and the second
+       drives the comparator.
+     - unmeasured
+     - pm.sp opens both loops on the real networks in phase 2 and then in phase 1. The networks
+       and their phase levels are fed from vdd + vcm, so that the bootstrapped switches' gates
+       sit where the boost holds them.
+     - Rows pm1 and pm2: 73.0 and 99.0 deg at tt, 75.1 and 98.9 at ss_cold, 70.8 and 99.3 at
+       ff_hot. Rows pm1_hold and pm2_hold: 94.1 and 112.2, 95.7 and 111.0, 91.2 and 113.3 deg.
+     - met
+   * - C7
+     - The comparator decided 1.0 ns before p2d at ff_hot, with no figure under mismatch.
+     - timing
+     - The decision window's resistor is 100 kohm. cmp_margin finds each trip point by bisection
+       and times a decision 1 mV past it, at reltol = 1e-5.
+     - Row cmp_margin, 10 samples: 3.21 to 3.65 ns at tt, 4.69 to 5.57 ns at ss_cold, 2.18 to
+       2.49 ns at ff_hot. The offset spreads from -68 to +34 mV (sigma 32 mV) at every corner.
+     - met
+   * - C8
+     - The transistor tone showed H2 at -68.5 dBc at ff_hot, growing with temperature, and no
+       row could see it.
+     - distortion
+     - The main mechanism was the vcm wells of C3 and C4, whose current is exponential in the
+       node voltage. The lin bench and its own row measure the charge per cycle over vin of 0.5
+       to 1.3 V.
+     - Row linearity: 14.4, 7.8 and 29.2 uV at tt, ss_cold and ff_hot (486 uV at tt with the
+       first cut's switches). With an ideal op-amp the bench reads 0.96 uV at ff_hot, so the rest
+       is the op-amp's. Transistor tone: TONE.
+     - pending (linearity at ff_hot)
+   * - C9
+     - wake's int1_dev_mv of 0.29 was refused as lacking a unit prefix.
+     - bench
+     - as_printed lists int1_dev_mv and int2_dev_mv.
+     - Rows wake_int1 and wake_int2: 0.10, 0.23 and 3.37 mV for the first integrator and 0.23, 0.18
+       and 3.13 mV for the second at tt, ss_cold and ff_hot.
+     - met
+   * - C10
+     - pm.sp wrote the integrators' networks out again.
+     - upkeep
+     - circuits/integrator.spice splits each integrator into its network and its op-amp, and pm.sp
+       instantiates the same networks.
+     - pm as in C6.
+     - met
+   * - V1
+     - Cs2a's input switch keeps its vcm well while x1 swings 0.6 to 1.2 V.
+     - fails a row (claimed)
+     - Xsxa is now a bootstrapped switch of minimum width, since x1 leaves the 0.7 to 1.1 V
+       window. Its charge at turn-off dipped x1 by enough to move the integ steps at 2 um.
+     - Rows step_rise and step_fall: +0.4020 and -0.3990 V at tt, +0.4004 and -0.4009 at
+       ss_cold, +0.4010 and -0.3999 at ff_hot.
+     - met
+   * - V2
+     - The 8 uV op-amp share closes only near the weak-inversion limit.
+     - budget
+     - Worked out before the redesign (doc/opamp-operating-point.md). It does not close with
+       10 % margin within the 12 uA row, and this was recorded before the op-amp was drawn.
+     - As C1.
+     - pending
+   * - V3
+     - SNDR estimates from 8192 points scatter by about +-0.8 dB.
+     - budget
+     - The sndr row comes with the model on 65536 points. The transistor tone (make tone) has
+       8192 points and is read only for its harmonics and as a trend.
+     - The numpy SNDR module and its tests (make unit).
+     - later (sndr)
+
 Block benches
 -------------
 
 These benches have no locked row. Each was run once at the three corners with
-``signoff sim signoff/cumbra.toml BENCH --corner CORNER``, on the schematic.
+``signoff sim signoff/cumbra.toml BENCH --corner CORNER``, on the first cut's schematic. The
+redesigned op-amp's figures, on its extracted netlist, are in doc/opamp-operating-point.md, the
+bootstrapped switch's in doc/design-notes.md, and the clock generator's with its 100 kohm decision
+window in the README's crossings table and the design notes.
 
 .. list-table::
    :header-rows: 1

@@ -2,9 +2,9 @@
 
 Cumbra is a second-order, single-bit, switched-capacitor delta-sigma modulator for the microphone
 channel of a voice codec on SKY130. It is clocked at 1.024 MHz, which gives an oversampling ratio
-of 128 over a 4 kHz band, and it targets 80 dB SNDR in that band. The analog part draws 26.9 uA
-(mod bench, schematic, tt), is power-gated between voice frames and raises data-valid within ten
-clock cycles of enable.
+of 128 over a 4 kHz band, and it targets 80 dB SNDR in that band. The analog part draws 30.1 uA
+(mod bench at tt, with the first op-amp extracted from its layout), is power-gated between voice
+frames and raises data-valid within ten clock cycles of enable.
 
 Both integrator op-amps are two-stage amplifiers with a class AB input stage, after "A new class
 AB differential input stage for implementation of low-voltage high slew rate op-amps and linear
@@ -14,7 +14,9 @@ is not tied to the quiescent current. The second stage is a Miller-compensated p
 quasi-floating NMOS gate.
 
 Every block is hand-written SPICE on the sky130 devices nfet_01v8, pfet_01v8, cap_mim_m3_1 and
-res_high_po. The wake-up sequencer is SystemVerilog, co-simulated with the transistors in ngspice
+res_high_po. The first integrator's op-amp is drawn (layout/opamp.py, a KLayout script), and every
+bench simulates its extracted netlist. The second integrator has a smaller op-amp of its own
+(opamp2). The wake-up sequencer is SystemVerilog, co-simulated with the transistors in ngspice
 through d_cosim and Verilator.
 
 ## Block diagram
@@ -23,12 +25,18 @@ through d_cosim and Verilator.
           vrefp vrefn                              vrefp vrefn
            [refsw] <- q, p2d                        [refsw] <- q, p2d
               |                                        |
- vin -[sw p1d]-+-||Cs1-+-[opamp]- x1 -[sw p1d]-+-||Cs2a-+-[opamp]- x2 -[comparator]- q
-               |  vcm  |  ||Ci1 |               |  vcm   |  ||Ci2 |
-                         reset sw                          reset sw
+ vin -[bsw p1d]-+-||Cs1-[bsw]-+-[opamp]- x1 -[bsw p1d]-+-||Cs2a-+-[opamp2]- x2 -[comparator]- q
+                |    vcm      |  ||Ci1 |                |  vcm   |  ||Ci2 |
+                           reset tgates                        reset sw
  [bias] beta multiplier with start-up -> ib1 ib2      clk -[clkgen]-> p1 p1d p2 p2d pc
  [sequencer] rst_n en clk q -> rst_int rst_cmp dv dout
 ```
+
+Every switch whose terminal leaves the 0.7 to 1.1 V window is a bootstrapped NMOS with its body
+at vss (bsw): the input switch, both top-plate switches of Cs1, and the plate switches of Cs2a
+and Cs2b. Its gate rides one supply above the signal while it is closed, so no junction is
+forward-biased anywhere in the 0.5 to 1.3 V input range. The switches on the second integrator's
+summing node, which moves by about 0.1 V, are NMOS and PMOS in wells tied to vcm (sw).
 
 The loop is the Boser-Wooley structure with both states halved, so that at -3 dBFS the first
 integrator swings +-0.30 V and the second +-0.27 V around the 0.9 V common mode. With every voltage
@@ -64,49 +72,120 @@ and the first valid bit of dout is that bit. dout is q retimed on the rising edg
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice (no block is drawn yet), at the
-specification's corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
-high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Each figure names its bench in
-benches/. The rows with a limit are from the `signoff run` that `.ci/run` makes on a clean clone,
-and the noise row is from `signoff sim signoff/cumbra.toml opamp_noise` at each corner.
+The figures below are from ngspice with the first op-amp extracted from its layout (C-only, by
+Magic through signoff) and every other block on its schematic. The corners are the
+specification's: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
+and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The rows with a limit come from
+`signoff run signoff/cumbra.toml` on a clean clone, the same run that `make test` makes, and each
+names its bench in benches/.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| bitstream mean error, 128 bits at -0.6, +0.1, +0.5 FS | at most 3 % FS | 1.56 | 0.63 | 1.56 | mod |
-| active supply current | at most 60 uA at tt | 26.9 | | | mod |
+| bitstream mean error, 128 bits at -0.6, +0.1, +0.5 FS | at most 3 % FS | 2.19 | 2.19 | 2.19 | mod |
+| active supply current | at most 60 uA at tt | 30.1 | | | mod |
 | enable to data-valid | at most 10 us | 9.76 | 9.76 | 9.76 | wake |
 | bias current error at data-valid | at most 2 % | < 0.01 | < 0.01 | < 0.01 | wake |
-| first-integrator output from its reset level at data-valid | at most 10 mV | 0.18 | 0.15 | 3.15 | wake |
-| second-integrator output from its reset level at data-valid | at most 10 mV | 0.20 | 0.18 | 3.55 | wake |
-| power-down current, supply, vcm, references and input | at most 200 nA | 2.4 | 1.1 | 16.4 | pd |
+| first-integrator output from its reset level at data-valid | at most 10 mV | 0.10 | 0.23 | 3.37 | wake |
+| second-integrator output from its reset level at data-valid | at most 10 mV | 0.23 | 0.18 | 3.13 | wake |
+| power-down current, supply, vcm, references and input | at most 200 nA | 1.7 | 1.1 | 11.1 | pd |
 | bias current after a slow ramp over that after an en edge | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup |
-| first-integrator slew, rising | at least 5 V/us | 12.6 | 5.46 | 16.6 | integ |
-| first-integrator slew, falling | at least 5 V/us | 6.37 | **4.78** | 9.83 | integ |
-| settling to 1 mV of a 0.4 V step, rising | at most 250 ns | 176 | 184 | 140 | integ |
-| settling to 1 mV of a 0.4 V step, falling | at most 250 ns | 193 | **267** | 143 | integ |
-| op-amp quiescent current | at most 12 uA | 7.47 | 5.15 | 10.34 | integ |
-| op-amp quiescent current, 10 mismatch samples at tt | at most 12 uA | 8.71 (worst) | | | integ |
-| phase margin, first integrator | at least 60 deg | 70.8 | 74.0 | 68.4 | pm |
-| phase margin, second integrator | at least 60 deg | 99.1 | 99.3 | 99.1 | pm |
-| in-band op-amp noise, 20 Hz to 4 kHz, input-referred | 4 uV budgeted | 17.7 | 16.8 | 18.6 | opamp_noise |
+| first-integrator slew, rising | at least 5 V/us | 41.6 | 20.6 | 56.7 | integ |
+| first-integrator slew, falling | at least 5 V/us | 232 | 38.9 | 278 | integ |
+| settling to 1 mV of a 0.4 V step, rising | at most 250 ns | 183 | 243 | 137 | integ |
+| settling to 1 mV of a 0.4 V step, falling | at most 250 ns | 145 | 185 | 101 | integ |
+| first-integrator step, rising (own row) | 0.396 to 0.404 V | 0.4020 | 0.4004 | 0.4010 | integ |
+| first-integrator step, falling (own row) | -0.404 to -0.396 V | -0.3990 | -0.4009 | -0.3999 | integ |
+| op-amp quiescent current | at most 12 uA | 7.09 | 4.85 | 9.83 | integ |
+| phase margin, first integrator, phase 2 | at least 60 deg | 73.0 | 75.1 | 70.8 | pm |
+| phase margin, second integrator, phase 2 | at least 60 deg | 99.0 | 98.9 | 99.3 | pm |
+| phase margin, first integrator, phase 1 (own row) | at least 60 deg | 94.1 | 95.7 | 91.2 | pm |
+| phase margin, second integrator, phase 1 (own row) | at least 60 deg | 112.2 | 111.0 | 113.3 | pm |
+| first-op-amp noise, in band and sampled, input-referred (own row) | at most 8 uV | **23.2** | **20.7** | **25.9** | opamp_noise |
+| first-integrator charge against vin, worst deviation from a line (own row) | at most 20 uV | 14.4 | 7.8 | **29.2** | lin |
 
-The two figures in bold miss the specification at ss_cold and stand in signoff/pending. The SNDR
-(model), the model's agreement with the transistors, the logic bench and the sequencer's flow are
-not built yet, so those rows are pending too. The wake-up stretch row of 5 us is printed as unmet,
-since eight wake cycles give 9.76 us.
+At ss, 1.62 V, 85 C (`--corner ss_cold --at temp=85`, own rows) the steps are +0.3992 and
+-0.4036 V and the falling slew is 111 V/us. The integ bench's slew figures start after the
+output's quick recovery from the summing node's kick, so the settling rows are the ones that bind
+there. The bold figures miss and stand in signoff/pending with their reasons. The op-amp noise
+does not close within the 12 uA quiescent row with this input stage, as worked out in
+doc/opamp-operating-point.md, and it is the figure that the model's SNDR will rest on. The
+linearity residual at ff_hot is the op-amp's: with an ideal op-amp the same bench reads 0.96 uV.
+The SNDR (model), the model's agreement with the transistors, the logic bench and the sequencer's
+flow are not built yet, so those rows are pending too. The wake-up stretch row of 5 us is printed
+as unmet, since eight wake cycles give 9.76 us.
 
-One clock cycle of one modulator costs about 0.6 s of ngspice. In the last CI run on 8 cores the
-mod bench was the longest run at 254 to 258 s a corner, and the whole of `.ci/run` took 369 s. An
-earlier run on the same 8 cores, with the mod deck 10 us longer, took 307 to 317 s a corner.
+### Mismatch
 
-Figures that miss are listed with their reasons in signoff/pending, and the op-amp's and the
-switches' own benches are summarized in doc/design_review.rst.
+Each row below runs ten samples with fixed seeds (`samples = 10` in signoff/cumbra.toml).
+
+| figure | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| op-amp quiescent current | at most 12 uA | 6.51 to 8.08 | | 9.16 to 10.97 | integ |
+| comparator decision before p2d, 1 mV past its trip point | at least 1 ns | 3.21 to 3.65 | 4.69 to 5.57 | 2.18 to 2.49 | cmp_margin |
+| comparator offset | | -68 to +34 mV | -69 to +34 mV | -68 to +34 mV | cmp_margin |
+
+The comparator's offset has a sigma of 32 mV at every corner. It sits behind two integrators, so
+the loop shapes it away, and it only moves x2's resting level.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the specification's
+ranges: ss_hot (ss, 1.62 V, 85 C), ff_cold (ff, 1.98 V, -40 C), ff_low (ff, 1.62 V, 85 C), and the
+passives against the transistors, ss with resistors and capacitors low (ss_pl) and ff with them
+high (ff_ph). These runs are outside CI.
+
+| figure | limit | ss_hot | ff_cold | ff_low | ss_pl | ff_ph | bench |
+|---|---|---|---|---|---|---|---|
+| settling, rising and falling (ns) | at most 250 | 232, 202 | 139, 152 | 135, 151 | 121, 146 | 249.5, 208 | integ |
+| step, rising (V) | 0.396 to 0.404 | 0.3992 | **0.4082** | 0.3983 | 0.4029 | 0.4014 | integ |
+| step, falling (V) | -0.404 to -0.396 | -0.4036 | **-0.3934** | **-0.4104** | -0.3977 | -0.4011 | integ |
+| op-amp quiescent current (uA) | at most 12 | 7.09 | 7.07 | 9.07 | 6.63 | 7.26 | integ |
+| phase margin, phase 2, first and second (deg) | at least 60 | 76.5, 99.3 | 69.6, 99.0 | 70.9, 98.9 | 69.2, 98.5 | 77.4, 100.3 | pm |
+| phase margin, phase 1, first and second (deg) | at least 60 | 98.2, 112.3 | 89.8, 112.6 | 90.9, 112.3 | 87.5, 110.5 | 99.8, 115.1 | pm |
+| op-amp alone, phase margin (deg) | 60 in signoff/opamp.toml | 73.6 | **58.3** | 64.3 | **56.2** | 73.8 | opamp_loop |
+| linearity (uV) | at most 20 | **23.4** | 18.8 | **21.1** | 3.6 | **46.9** | lin |
+| bias current (uA) | | 1.01 | 0.98 | 1.29 | 1.02 | 0.97 | startup |
+| bootstrapped switch, worst R_on (kohm) | | 0.80 | 0.30 | 0.58 | 0.59 | 0.44 | bsw_ron |
+| comparator decision at 1 mV (ns) | | 5.32 | 2.60 | 3.46 | 6.39 | 3.00 | comparator |
+| p1 to p2 and p2 to p1 gaps (ns) | | 14.3, 6.7 | 7.6, 3.2 | 8.9, 4.4 | 10.8, 5.3 | 12.3, 4.8 | clkgen |
+
+Every block works at every crossing, and the locked phase margins hold there. Three kinds of miss
+are listed and not mended yet. The steps at ff_cold and ff_low carry a charge offset of about
++7 and -6 mV a cycle, most likely the charge that the top-plate switch's boost draws from the
+summing node, which a fixed capacitor cancels only near the specification's corners. The op-amp alone, with no switch network, keeps 56 to 58
+degrees at ff_cold and ss_pl, while the integrator loops keep at least 69. The linearity residual
+grows at the hot crossings, as at ff_hot.
+
+### Transistor tone
+
+TONE_SECTION
+
+### Layout
+
+![First op-amp layout](doc/opamp-layout.png)
+
+The first op-amp is 84.3 x 101.0 um (layout/opamp.py). `signoff run signoff/opamp.toml` ends in
+SIGNOFF PASS: no DRC errors in KLayout and Magic, an LVS match in netgen, and the op-amp's own
+loop on the extracted netlist at 66.1, 67.8 and 64.0 degrees at tt, ss_cold and ff_hot. The
+input pair, the follower and the mirror loads are interdigitated with dummies, and a planted
+shorted dummy (tests/faults/opamp_shorted_dummy.patch) is caught by LVS.
+
+### Run times
+
+TIMES_SECTION
+
+Figures that miss are listed with their reasons in signoff/pending. The findings of both design
+reviews, with their runs, are in doc/design_review.rst, and the failures met on the way in
+doc/design-notes.md.
 
 ## Running it
 
-The tools must be on PATH: ngspice (45, with XSPICE), Verilator, GNU make and a C++ compiler, and
-`signoff`, the project's sign-off command. PDK_ROOT must point at the folder that holds sky130A.
-The make targets stop with a message naming whichever is missing.
+You need ngspice 45 with XSPICE, Verilator, GNU make, a C++ compiler, Python 3 with NumPy, and
+KLayout's Python module (or the klayout program) to draw the op-amp. The sign-off also needs
+Magic and netgen, and `signoff`, the project's sign-off command, which must be on PATH. PDK_ROOT
+must point at the folder that holds sky130A. The make targets stop with a message naming whichever
+is missing. On Debian, NumPy comes from the python3-numpy package, and the klayout module from
+PyPI when no KLayout is installed.
 
 To run the main job, the whole modulator at the typical corner (mod, wake and pd, printing their
 figures), type:
@@ -115,29 +194,45 @@ figures), type:
 make tt
 ```
 
-To run the tests, which sign off every configuration in signoff/ and then print the open items,
-type:
+To run the tests, which check the SNDR measurement and then sign off every configuration in
+signoff/ and print the open items, type:
 
 ```
 make test
 ```
 
-`make test` runs `signoff run` on signoff/cumbra.toml. The verdict is the last line of its
-report. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in signoff/pending, and the target fails on SIGNOFF FAIL or SIGNOFF ERROR. While designing,
-you can run one bench at one corner with `signoff sim signoff/cumbra.toml BENCH --corner tt`.
+`make test` first runs the SNDR module's unit tests (`make unit`), then `signoff run` on
+signoff/cumbra.toml and signoff/opamp.toml. The verdict is the last line of each report. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, and the target fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff/opamp.toml signs
+off the drawn op-amp alone and ends in SIGNOFF PASS, and signoff/cumbra.toml ends in SIGNOFF OPEN
+until the model and the sequencer's flow are built.
+
+Three more targets run what CI leaves out:
+
+| target | what it runs | time on 8 cores |
+|---|---|---|
+| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 8192 decisions, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | TONE_TIME |
+| `make crossings` | each block's shortest bench at the five crossings above, in build/crossings | about 20 minutes |
+| `make gds` | the op-amp's layout into build/gds/opamp.gds | seconds |
+
+While designing, you can run one bench at one corner with
+`signoff sim signoff/cumbra.toml BENCH --corner tt --samples 0`. Benches that probe device
+parameters (opamp_dc) need `--schematic`, because the extracted op-amp's devices are renumbered.
 
 CI runs `.ci/run`, which installs what the machine lacks, builds the co-simulation library from
-rtl/ and calls `make test`.
+rtl/ and the op-amp's layout, and calls `make test`.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| cells/ | leaf blocks: opamp, bias, clkgen, tgate, sw, comparator, refsw, inv |
-| circuits/ | the integrators and the analog top |
-| benches/ | ngspice decks, one per bench |
+| cells/ | leaf blocks: opamp, opamp2, bias, clkgen, bsw, tgate, sw, comparator, refsw, inv |
+| circuits/ | the integrators, split into their switch networks and op-amps, and the analog top |
+| benches/ | ngspice decks, one per bench, the tone's post script and the crossings' configuration |
+| layout/ | the op-amp's layout script and the script that draws its picture |
+| model/ | the SNDR measurement (sndr.py, NumPy) |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
-| tests/faults/ | planted faults, applied by signoff to a copy |
-| doc/ | the review table and the design notes |
+| signoff/ | the sign-off configurations, the specification's locked limits and the pending list |
+| tests/ | the SNDR module's unit tests, their inputs (cases/) and the planted faults (faults/) |
+| doc/ | the review table, the design notes, the op-amp's operating point and its layout picture |
