@@ -224,7 +224,9 @@ settle_fall meets 250 ns at ss_cold (245.8 ns, against 266 ns for the first cut)
 below 5 V/us at ss_cold. The falling one was 4.73 V/us in the first cut, and the rising one was
 5.27 V/us, because the vcm wells then clamped the summing node during the bench's 1.6 V step, at
 the cost of the charge they passed. Now the node swings below vss (-0.25 V at tt) and the op-amp
-recovers more slowly.
+recovers more slowly. The table below is from the first cut's op-amp. With the redesigned op-amp,
+extracted, the slews read 20.6 and 38.9 V/us at ss_cold, and the steps +0.4004 and -0.4009 V
+(integ, in the README's results).
 
 | integ (schematic, with the first cut's op-amp) | step_rise_v | step_fall_v | slew_rise_vus | slew_fall_vus |
 |---|---|---|---|---|
@@ -289,11 +291,16 @@ integrates once with q = 1 and once with q = 0, at vin of 0.5, 0.7, 0.9, 1.1 and
 of each cycle is read as x1 minus the summing node in the following phase 1, fitted with a straight
 line over vin, and the worst deviation is referred to vin (dev_uv, at most 20 uV).
 
-| corner (schematic) | dev_uv | input offset |
-|---|---|---|
-| tt | 19.6 uV | -0.52 mV |
-| ss_cold | 6.7 uV | -0.67 mV |
-| ff_hot | 17.4 uV | +0.09 mV |
+| corner | dev_uv, first cut's op-amp, schematic | dev_uv, redesigned op-amp, extracted | input offset, first cut's op-amp |
+|---|---|---|---|
+| tt | 19.6 uV | 14.4 uV | -0.52 mV |
+| ss_cold | 6.7 uV | 7.8 uV | -0.67 mV |
+| ff_hot | 17.4 uV | 29.2 uV | +0.09 mV |
+
+The redesigned op-amp on its schematic reads 13.2 uV at ff_hot, so the extracted netlist's
+wiring adds about 16 uV there, and so did a version with its output devices twice as long
+(20.0 uV on the schematic). Both point at the op-amp's slow internal nodes, below, rather than its
+DC gain.
 
 The bench was checked by hand in a scratch copy at ff_hot. A diode-like leak of 100 nA at 1.3 V on
 Cs1's bottom plate, which shifts the sample at 1.3 V by about 150 uV through the source and the
