@@ -298,9 +298,9 @@ line over vin, and the worst deviation is referred to vin (dev_uv, at most 20 uV
 | ff_hot | 17.4 uV | 29.2 uV | +0.09 mV |
 
 The redesigned op-amp on its schematic reads 13.2 uV at ff_hot, so the extracted netlist's
-wiring adds about 16 uV there, and so did a version with its output devices twice as long
-(20.0 uV on the schematic). Both point at the op-amp's slow internal nodes, below, rather than its
-DC gain.
+wiring adds about 16 uV there. A version with its output devices twice as long, which raises
+their output resistance, read 20.0 uV on the schematic instead of less. Both point at the op-amp's
+slow internal nodes, below, rather than its DC gain.
 
 The bench was checked by hand in a scratch copy at ff_hot. A diode-like leak of 100 nA at 1.3 V on
 Cs1's bottom plate, which shifts the sample at 1.3 V by about 150 uV through the source and the
