@@ -86,6 +86,13 @@ pair's row the tracks were shared out alternately, so inn ran beside x (4.7 fF) 
 (4.3 fF). The placement list now fixes the riser order and the pair row's track order, which
 leaves 0.6, 0.5, 1.8 and 0.4 fF for these four.
 
+**Extracted margin under 60 degrees.** Redrawn for the retuned op-amp (Cc of 0.73 pF and a
+25 kohm nulling resistor), the op-amp's own loop read 59.8, 61.4 and 57.9 degrees at tt, ss_cold
+and ff_hot on the extracted netlist (signoff/opamp.toml), about 4 degrees under the schematic. The
+resistor is now 33 kohm (L = 32), which gives 66.1, 67.8 and 64.0 degrees. At 41 kohm the margin
+rose further, but settle_rise at ss_cold grew to 289 ns on a slower tail, so 33 kohm was kept
+(integ, 229 and 244 ns there).
+
 ## Clock generator, comparator and reference switch
 
 **Comparator decided +5 mV as 0.** The NAND SR latch loaded the two StrongARM outputs differently
