@@ -125,7 +125,9 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
        modulators in 18.7 s). In the last CI run on 8 cores, on a clean clone, mod took 254 to
        258 s a corner, wake 54 to 57 s, integ 44 to 45 s, and the whole of .ci/run 369 s. An earlier run,
        with mod 10 us longer, took 307 to 317 s a corner.
-     - met in the last run, with little margin under the 5 minutes a bench and corner may take
+     - met for the first cut; with the extracted op-amp and the bootstrapped switches mod takes
+       9 min 24 s at tt on an otherwise quiet machine, over the 5 minutes a bench and corner may
+       take, and the whole of .ci/run 1489 s (README, "Run times")
    * - I4-1
      - Power-down current drawn from vcm through the switch wells, and from the references and
        the input, is not metered, and a resting phase 2 or a grounded op-amp output would draw it.

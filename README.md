@@ -172,7 +172,16 @@ shorted dummy (tests/faults/opamp_shorted_dummy.patch) is caught by LVS.
 
 ### Run times
 
-TIMES_SECTION
+The last CI run, `.ci/run` on a clean clone with an empty HOME on 8 cores, took 1489 s
+(24.8 minutes) and ended green, with SIGNOFF OPEN for signoff/cumbra.toml and SIGNOFF PASS for
+signoff/opamp.toml. The transistor tone ran on three more cores at the same time. In that run the
+whole-circuit mod bench took about 18 minutes a corner, wake about 4, lin 2.7 and integ 2, and
+cmp_margin about 2 minutes a mismatch sample.
+
+One extracted mod corner takes 9 min 24 s at tt with no other load than the tone (`signoff sim
+signoff/cumbra.toml mod --corner tt --samples 0`), so mod misses the aim of 5 minutes a bench and
+corner. The first cut's mod took about 255 s. The bootstrapped switches, eighteen of them in mod's
+three modulators, and the extracted op-amp's wiring capacitors multiply the time points.
 
 Figures that miss are listed with their reasons in signoff/pending. The findings of both design
 reviews, with their runs, are in doc/design_review.rst, and the failures met on the way in
