@@ -158,7 +158,17 @@ grows at the hot crossings, as at ff_hot.
 
 ### Transistor tone
 
-TONE_SECTION
+`make tone` runs the whole modulator on transistors, the first op-amp extracted, with a 1 kHz
+tone at -3 dBFS through 1 kohm, and reads 8192 decisions after dv with a Blackman window, DC and
+its lobe excluded. Transistor noise is absent from a transient run, so its figures show
+distortion and the loop's own shaping, not the circuit's noise floor. An 8192-point record
+scatters by about +-0.8 dB, so the SNDR is a trend, and the harmonics are the figures to read.
+
+The run of this version, three corners side by side, had not finished after 70 minutes when
+this was written, so it has no figures here yet. With the first cut's switches and op-amp
+(schematic, doc/design_review.rst, C8) the same record gave 78.1, 81.2 and 66.8 dB at tt, ss_cold
+and ff_hot, with H2 at -80.4, -93.3 and -68.5 dBc, and the ideal loop gives 82.8 dB. The lin row
+above is the short check on the same distortion that CI runs.
 
 ### Layout
 
@@ -221,7 +231,7 @@ Three more targets run what CI leaves out:
 
 | target | what it runs | time on 8 cores |
 |---|---|---|
-| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 8192 decisions, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | TONE_TIME |
+| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 8192 decisions, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | over 70 minutes |
 | `make crossings` | each block's shortest bench at the five crossings above, in build/crossings | about 20 minutes |
 | `make gds` | the op-amp's layout into build/gds/opamp.gds | seconds |
 
