@@ -236,8 +236,10 @@ block on its schematic, run with ``signoff sim signoff/cumbra.toml BENCH --corne
        to 1.3 V.
      - Row linearity: 14.4, 7.8 and 29.2 uV at tt, ss_cold and ff_hot (486 uV at tt with the
        first cut's switches). With an ideal op-amp the bench reads 0.96 uV at ff_hot, so the rest
-       is the op-amp's. The transistor tone of this version is in the README.
-     - pending (linearity at ff_hot)
+       is the op-amp's. Transistor tone (make tone, 8192 points): 73.8, 67.7 and 66.3 dB at tt, ss_cold
+       and ff_hot, harmonics up to the fifth near -72 dBc at ff_hot, worse than the first cut, from
+       a mechanism that lin does not see (README, "Transistor tone").
+     - open: linearity pending at ff_hot, and the tone's distortion not found yet
    * - C9
      - wake's int1_dev_mv of 0.29 was refused as lacking a unit prefix.
      - bench

@@ -164,11 +164,28 @@ its lobe excluded. Transistor noise is absent from a transient run, so its figur
 distortion and the loop's own shaping, not the circuit's noise floor. An 8192-point record
 scatters by about +-0.8 dB, so the SNDR is a trend, and the harmonics are the figures to read.
 
-The run of this version, three corners side by side, had not finished after 70 minutes when
-this was written, so it has no figures here yet. With the first cut's switches and op-amp
-(schematic, doc/design_review.rst, C8) the same record gave 78.1, 81.2 and 66.8 dB at tt, ss_cold
-and ff_hot, with H2 at -80.4, -93.3 and -68.5 dBc, and the ideal loop gives 82.8 dB. The lin row
-above is the short check on the same distortion that CI runs.
+The run of this version took 99 minutes for the three corners side by side (`make tone`,
+extracted op-amp, bootstrapped switches):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tone level (dBFS) | -2.99 | -2.99 | -2.99 |
+| SNDR in 4 kHz (dB) | **73.8** | **67.7** | **66.3** |
+| H2 (dBc) | -82.8 | -71.2 | -72.3 |
+| H3 (dBc) | -79.3 | -76.8 | -72.7 |
+| H4 (dBc) | -79.8 | -80.2 | -72.3 |
+| H5 (dBc) | -81.6 | -77.3 | -72.3 |
+
+This is a failure, and worse than the first cut, whose switches and op-amp (schematic,
+doc/design_review.rst, C8) gave 78.1, 81.2 and 66.8 dB at tt, ss_cold and ff_hot on the same
+record, against 82.8 dB for the ideal loop. The harmonics up to the fifth sit at about -72 dBc at
+ff_hot, and ss_cold lost 13.5 dB, while the lin bench, which measures each cycle's charge at DC
+input levels, reads at most 29 uV (about -82 dBc at this level). The distortion therefore comes
+from something lin does not exercise: a moving input, the loop's own states, or the comparator
+and references. Leads not yet checked are the charge that the bootstrapped input switch draws from
+vin through the 1 kohm source while the input moves, the fixed capacitor that returns the
+top-plate boost charge (it is corner-dependent, see the crossings), and the second integrator's
+vcm-well switches as x1 swings.
 
 ### Layout
 
@@ -231,7 +248,7 @@ Three more targets run what CI leaves out:
 
 | target | what it runs | time on 8 cores |
 |---|---|---|
-| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 8192 decisions, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | over 70 minutes |
+| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 8192 decisions, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | about 100 minutes |
 | `make crossings` | each block's shortest bench at the five crossings above, in build/crossings | about 20 minutes |
 | `make gds` | the op-amp's layout into build/gds/opamp.gds | seconds |
 
