@@ -180,7 +180,7 @@ This is a failure, and worse than the first cut, whose switches and op-amp (sche
 doc/design_review.rst, C8) gave 78.1, 81.2 and 66.8 dB at tt, ss_cold and ff_hot on the same
 record, against 82.8 dB for the ideal loop. The harmonics up to the fifth sit at about -72 dBc at
 ff_hot, and ss_cold lost 13.5 dB, while the lin bench, which measures each cycle's charge at DC
-input levels, reads at most 29 uV (about -82 dBc at this level). The distortion therefore comes
+input levels, reads at most 29 uV (about -80 dBc against this tone). The distortion therefore comes
 from something lin does not exercise: a moving input, the loop's own states, or the comparator
 and references. Leads not yet checked are the charge that the bootstrapped input switch draws from
 vin through the 1 kohm source while the input moves, the fixed capacitor that returns the

@@ -327,3 +327,10 @@ than after a reset cycle, and it drifts by 180 uV over 16 us. The op-amp's slow 
 the common-mode detector's pseudo-resistors drifted by 0.3 mV over 20 us). Both belong to the
 op-amp, which needs more gain at ff_hot and faster recovery of those nodes to reach the
 architecture's distortion budget of 5 uV.
+
+**Transistor tone worse than the first cut (open).** With the bootstrapped switches and the
+redesigned op-amp, `make tone` reads 73.8, 67.7 and 66.3 dB at tt, ss_cold and ff_hot, with the
+harmonics up to the fifth near -72 dBc at ff_hot, where the first cut read 78.1, 81.2 and 66.8 dB.
+The lin bench reads at most 29 uV at the same corners, so the cause lies in what it does not
+exercise: a moving input, the loop's states, or the comparator and references. It is not found
+or mended yet.
