@@ -199,9 +199,10 @@ shorted dummy (tests/faults/opamp_shorted_dummy.patch) is caught by LVS.
 
 ### Run times
 
-The last CI run, `.ci/run` on a clean clone with an empty HOME on 8 cores, took 1489 s
-(24.8 minutes) and ended green, with SIGNOFF OPEN for signoff/cumbra.toml and SIGNOFF PASS for
-signoff/opamp.toml. The transistor tone ran on three more cores at the same time. In that run the
+The last CI run, `.ci/run` on a clean clone with an empty HOME on an otherwise idle machine of
+8 cores, took 783 s (13.1 minutes) and ended green, with SIGNOFF OPEN for signoff/cumbra.toml and
+SIGNOFF PASS for signoff/opamp.toml. The run before it took 1489 s while the transistor tone ran
+on three more cores. In that loaded run the
 whole-circuit mod bench took about 18 minutes a corner, wake about 4, lin 2.7 and integ 2, and
 cmp_margin about 2 minutes a mismatch sample.
 
