@@ -1,7 +1,9 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures are
-from schematic runs of `signoff sim signoff/cumbra.toml BENCH --corner CORNER`.
+Each entry is a failure met while building the circuit, with its cause and the fix. Figures are
+from runs of `signoff sim signoff/cumbra.toml BENCH --corner CORNER`. They are schematic unless
+the entry says the first op-amp was extracted, as it is in every bench once the op-amp was drawn
+(the op-amp layout notes, the pm bench and linearity entries, and the open tone entry).
 
 ## Op-amp
 
