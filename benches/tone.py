@@ -12,6 +12,21 @@ import sndr  # noqa: E402
 
 FS = 1.024e6
 BAND = 4000.0
+AMPLITUDE = 0.4 * 0.70795
+# a Hann window, since a 4096-point record puts the 1 kHz tone at bin 4, inside a Blackman
+# window's reach of both DC and the second harmonic
+WINDOW = "hann"
+
+
+def ideal_bits(u):
+    """The loop's difference equations from rest, for the same input, relative to vcm and +-0.4 V."""
+    x1 = x2 = 0.0
+    bits = np.empty(u.size, dtype=int)
+    for n, un in enumerate(u):
+        v = 0.4 if x2 >= 0 else -0.4
+        bits[n] = 1 if v > 0 else 0
+        x1, x2 = x1 + 0.25 * (un - v), x2 + 0.5 * x1 - 0.25 * v
+    return bits
 
 
 def figures(log):
@@ -53,8 +68,11 @@ def main():
     record = os.path.join(folder, f"tone_{corner}.bits")
     sndr.write_bits(record, bits, FS)
 
+    # the ideal loop on the same record, its input taken at the end of each sampling phase
+    u = AMPLITUDE * np.sin(2 * np.pi * values["tone_hz"] * (instants - 0.5 * period))
     try:
-        result = sndr.analyse(2.0 * bits - 1.0, FS, BAND, tone_hz=values["tone_hz"], window_name="blackman")
+        result = sndr.analyse(2.0 * bits - 1.0, FS, BAND, tone_hz=values["tone_hz"], window_name=WINDOW)
+        ideal = sndr.analyse(2.0 * ideal_bits(u) - 1.0, FS, BAND, tone_hz=values["tone_hz"], window_name=WINDOW)
     except sndr.RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -63,6 +81,9 @@ def main():
     print(f"sndr_db = {result['sndr_db']:.2f}")
     for order, level in result["harmonics_dbc"].items():
         print(f"h{order}_dbc = {level:.2f}")
+    print(f"ideal_sndr_db = {ideal['sndr_db']:.2f}")
+    for order, level in ideal["harmonics_dbc"].items():
+        print(f"ideal_h{order}_dbc = {level:.2f}")
     return 0
 
 

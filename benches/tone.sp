@@ -3,7 +3,7 @@ Cumbra modulator with a -3 dBFS tone
 .include ../circuits/integrator.spice
 .include ../circuits/cumbra.spice
 
-* 1 kHz at -3 dBFS, coherent with 8192 decisions
+* 1 kHz at -3 dBFS, coherent with 4096 decisions
 .param tone=1000 amplitude={0.4*0.70795}
 
 * enable just after a rising clock edge
@@ -16,13 +16,15 @@ Xa vin vrefp vrefn vcm clk en rst_int rst_cmp q vdd 0 cumbra
 
 .save v(dv) v(q) v(vdd)
 
-* relaxed tolerance, as in the mod bench, since this deck records bits
-.options reltol=1e-3
+* The node tolerance sets a floor under the spectrum: at reltol=1e-3 vin wanders by about 0.6 mV
+* (reltol x 0.65 V) at each sampling instant, a white error that caps SNDR near 74 dB; at 1e-4 the
+* first integrator's charge per cycle holds within 32 uV rms of a straight line.
+.options reltol=1e-4
 
 .control
 set num_threads=1
 let period = 976.5625e-9
-let cycles = 8192
+let cycles = 4096
 let tstop = 12e-6 + (cycles + 2)*period
 tran 10n $&tstop
 
