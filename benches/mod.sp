@@ -36,7 +36,10 @@ Cwq_c q_c 0 5f
 .control
 set num_threads=1
 let period = 976.5625e-9
-tran 10n 137.2u
+
+* Steps of up to 50 ns where nothing switches, since the default of 10 ns set a sixth of the time
+* points and the bench only averages decisions.
+tran 10n 137.2u 0 50n
 
 * count the 128 decisions that follow dv, the first of them the forced -1
 * Each window is one period long and starts 40 ns after a falling clock edge, when that cycle's
