@@ -37,7 +37,7 @@ Cwq_c q_c 0 5f
 set num_threads=1
 let period = 976.5625e-9
 
-* Steps of up to 50 ns where nothing switches, since the default of 10 ns set a sixth of the time
+* Steps of up to 50 ns where nothing switches, since the default of 10 ns added 40 % more time
 * points and the bench only averages decisions.
 tran 10n 137.2u 0 50n
 
