@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tools cosim gds tt unit test tone crossings clean
+.PHONY: all tools cosim gds tt unit test tone crossings flow clean
 
 all: cosim gds
 
@@ -64,6 +64,10 @@ CROSSING_BENCHES := opamp_loop bias_corners startup clkgen comparator refsw sw_r
 
 crossings: tools cosim gds
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out $(BUILD)/crossings
+
+# take the sequencer through the stock OpenROAD flow and print its figures
+flow:
+	bash flow/run.sh
 
 # test the SNDR measurement
 unit:
