@@ -110,9 +110,9 @@ there. The bold figures miss and stand in signoff/pending with their reasons. Th
 does not close within the 12 uA quiescent row with this input stage, as worked out in
 doc/opamp-operating-point.md, and it is the figure that the model's SNDR will rest on. The
 linearity residual at ff_hot is the op-amp's: with an ideal op-amp the same bench reads 0.96 uV.
-The SNDR (model), the model's agreement with the transistors, the logic bench and the sequencer's
-flow are not built yet, so those rows are pending too. The wake-up stretch row of 5 us is printed
-as unmet, since eight wake cycles give 9.76 us.
+The SNDR (model), the model's agreement with the transistors and the logic bench are not built
+yet, so those rows are pending too. The wake-up stretch row of 5 us is printed as unmet, since
+eight wake cycles give 9.76 us.
 
 ### Mismatch
 
@@ -197,6 +197,38 @@ loop on the extracted netlist at 66.1, 67.8 and 64.0 degrees at tt, ss_cold and 
 input pair, the follower and the mirror loads are interdigitated with dummies, and a planted
 shorted dummy (tests/faults/opamp_shorted_dummy.patch) is caught by LVS.
 
+### Sequencer flow
+
+`make flow` runs flow/run.sh, which takes rtl/sequencer.sv through the stock OpenROAD-flow-scripts
+on sky130hd (flow/config.mk and flow/sequencer.sdc) to a routed GDS in build/flow. Yosys reads the
+SystemVerilog with its slang front end. The flow repairs timing at two Liberty corners of
+sky130_fd_sc_hd, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C), with a hold margin of
+0.15 ns. The SDC clocks clk at 976.5625 ns (1.024 MHz) and derates every delay by 5 %, early and
+late. The inputs (rst_n, en, q) arrive 2 ns after the clock edge from a buf_4, and the outputs
+(rst_int, rst_cmp, dv, dout) have an output delay of a tenth of the period into 20 fF.
+
+After the flow, flow/report.tcl opens the final database with the flow's extracted parasitics,
+runs the detailed router's DRC check and check_antennas on it again, and times it at both corners
+with the clock propagated. Each slack printed is the worse of the two corners. The script exits
+non-zero and prints no figure when the flow fails, a report is missing or a figure cannot be read.
+
+The block has nine flip-flops and 36 cells besides taps and fill, on a die of 39.9 x 39.9 um. The
+figures below are from `signoff sim signoff/cumbra.toml flow --corner tt` (routed layout,
+parasitics extracted by the flow's OpenRCX), which took 60 s on 8 cores. The same script alone
+takes 47 s on two cores.
+
+| figure | limit | value | worst corner |
+|---|---|---|---|
+| detailed-route violations | 0 | 0 | |
+| antenna violations | 0 | 0 | |
+| worst setup slack | at least 0 ns | 876.768 ns | slow |
+| worst hold slack | at least 0 ns | 0.212 ns | fast |
+
+Setup is bound by the output budget (dv to rst_int). Hold is bound by the synchronizer's second
+flop at the fast corner, where the slack is 0.222 ns without the derate. KLayout's DRC deck and
+LVS are not run on the routed block (the flow's `make lvs` fails as installed), and neither is a
+gate-level simulation of the routed netlist.
+
 ### Run times
 
 The last CI run, `.ci/run` on a clean clone with an empty HOME on an otherwise idle machine of
@@ -218,11 +250,13 @@ doc/design-notes.md.
 ## Running it
 
 You need ngspice 45 with XSPICE, Verilator, GNU make, a C++ compiler, Python 3 with NumPy, and
-KLayout's Python module (or the klayout program) to draw the op-amp. The sign-off also needs
-Magic and netgen, and `signoff`, the project's sign-off command, which must be on PATH. PDK_ROOT
-must point at the folder that holds sky130A. The make targets stop with a message naming whichever
-is missing. On Debian, NumPy comes from the python3-numpy package, and the klayout module from
-PyPI when no KLayout is installed.
+KLayout's Python module (or the klayout program) to draw the op-amp. The sequencer's flow needs
+Yosys with read_slang, OpenROAD, KLayout and OpenROAD-flow-scripts, whose flow folder FLOW_HOME
+names (/opt/orfs/flow when it is unset). The sign-off also needs Magic and netgen, and `signoff`,
+the project's sign-off command, which must be on PATH. PDK_ROOT must point at the folder that
+holds sky130A. The make targets stop with a message naming whichever is missing. On Debian, NumPy
+comes from the python3-numpy package, and the klayout module from PyPI when no KLayout is
+installed.
 
 To run the main job, the whole modulator at the typical corner (mod, wake and pd, printing their
 figures), type:
@@ -243,7 +277,8 @@ signoff/cumbra.toml and signoff/opamp.toml. The verdict is the last line of each
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, and the target fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff/opamp.toml signs
 off the drawn op-amp alone and ends in SIGNOFF PASS, and signoff/cumbra.toml ends in SIGNOFF OPEN
-until the model and the sequencer's flow are built.
+until the model and the logic bench are built. The sign-off of cumbra.toml includes the sequencer's
+flow (the flow bench), which `make flow` also runs alone in about a minute.
 
 Three more targets run what CI leaves out:
 
@@ -270,6 +305,7 @@ rtl/ and the op-amp's layout, and calls `make test`.
 | layout/ | the op-amp's layout script and the script that draws its picture |
 | model/ | the SNDR measurement (sndr.py, NumPy) |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| flow/ | the sequencer's OpenROAD-flow-scripts configuration, SDC, run script and report |
 | signoff/ | the sign-off configurations, the specification's locked limits and the pending list |
 | tests/ | the SNDR module's unit tests, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | the review table, the design notes, the op-amp's operating point and its layout picture |

@@ -336,3 +336,15 @@ harmonics up to the fifth near -72 dBc at ff_hot, where the first cut read 78.1,
 The lin bench reads at most 29 uV at the same corners, so the cause lies in what it does not
 exercise: a moving input, the loop's states, or the comparator and references. It is not found
 or mended yet.
+
+## Sequencer flow
+
+Figures in this section are from `bash flow/run.sh` and from `signoff sim signoff/cumbra.toml flow
+--corner tt` on the routed block, with parasitics extracted by the flow.
+
+**An unconstrained block reads as met.** In a scratch copy whose SDC put the clock on a port that
+does not exist (clkx), every stage of the flow still completed. The only signs were a warning that
+the port was not found and four that a virtual clock cannot be propagated, and OpenSTA then gives
+the routed block a worst slack of about 1e30 ns, which a lower bound of 0 ns takes as met.
+flow/report.tcl now stops with an error when a corner's worst slack is beyond 1e6 ns or the block
+has other than one clock, so that copy ended with no figure and a non-zero exit.
