@@ -347,3 +347,15 @@ so the tone had measured the simulator. The tone bench now runs at reltol=1e-4 o
 with a Hann window, and prints the ideal loop's SNDR on the same record beside its own. The mod bench
 keeps reltol=1e-3, because it only averages 128 decisions. The lin bench at reltol=1e-6 read the same
 29.8 uV at ff_hot as at 1e-5, so its figure is the circuit's.
+
+## Sequencer flow
+
+Figures in this section are from `bash flow/run.sh` and from `signoff sim signoff/cumbra.toml flow
+--corner tt` on the routed block, with parasitics extracted by the flow.
+
+**An unconstrained block reads as met.** In a scratch copy whose SDC put the clock on a port that
+does not exist (clkx), every stage of the flow still completed. The only signs were a warning that
+the port was not found and four that a virtual clock cannot be propagated, and OpenSTA then gives
+the routed block a worst slack of about 1e30 ns, which a lower bound of 0 ns takes as met.
+flow/report.tcl now stops with an error when a corner's worst slack is beyond 1e6 ns or the block
+has other than one clock, so that copy ended with no figure and a non-zero exit.
