@@ -114,5 +114,8 @@ let settle_fall_ns = (vecmax(outside_fall*time) - t0_fall)*1e9
 let step_rise_v = v_final_rise - v_start_rise
 let step_fall_v = v_final_fall - v_start_fall
 print step_rise_v step_fall_v slew_rise_vus slew_fall_vus settle_rise_ns settle_fall_ns iq_ua
+
+* waveform for the datasheet's step plot
+wrdata integ.dat v(x1) v(p2d)
 .endc
 .end

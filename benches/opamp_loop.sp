@@ -90,5 +90,8 @@ let ugf2_mhz = ugf2/1e6
 let a0_db = a0
 let tlow_db = t1_lf
 print pm_deg ugf_mhz a0_db tlow_db pm2_deg ugf2_mhz
+
+* loop gain for the datasheet's plot
+wrdata opamp_loop.dat t1db t1ph
 .endc
 .end

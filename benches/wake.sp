@@ -48,5 +48,8 @@ meas tran x2_rest find v(xr.x2) at=$&trest
 let int1_dev_mv = 1e3*abs(x1_dv - x1_rest)
 let int2_dev_mv = 1e3*abs(x2_dv - x2_rest)
 print t_valid_us ibias_err_pct int1_dev_mv int2_dev_mv
+
+* waveform for the datasheet's wake-up plot
+wrdata wake.dat v(en) v(dv) v(xa.x1) v(xa.x2)
 .endc
 .end
