@@ -18,6 +18,7 @@ tools:
 	@test -d "$(PDK_ROOT)/sky130A/libs.tech/ngspice" || { echo "error: no sky130A ngspice models under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
 	@command -v verilator >/dev/null || { echo "error: verilator is not on PATH (ngspice vlnggen needs it)" >&2; exit 1; }
+	@command -v iverilog >/dev/null || { echo "error: iverilog is not on PATH (the sndr bench runs the model in Icarus)" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
 
 # build the sequencer's co-simulation library

@@ -157,6 +157,15 @@ def worst_harmonic(harmonics_dbc):
     return order, harmonics_dbc[order]
 
 
+def peak_sndr(points):
+    """Amplitude and SNDR of the best point of an amplitude sweep, given as (amplitude, sndr) pairs."""
+    points = list(points)
+    if not points:
+        raise ValueError("an amplitude sweep of at least one point is needed")
+    amplitude, best = max(points, key=lambda point: point[1])
+    return amplitude, best
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SNDR of a Cumbra bitstream record")
     parser.add_argument("record")

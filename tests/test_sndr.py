@@ -71,6 +71,14 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(sndr.worst_harmonic({2: -70.0, 3: -60.0}), (3, -60.0))
         self.assertEqual(sndr.worst_harmonic({2: -60.0, 3: -70.0}), (2, -60.0))
 
+    def test_peak_of_sweep(self):
+        # the best point wins whichever side of it the sweep starts
+        rising = [(-40.0, 42.1), (-6.0, 78.4), (-3.0, 79.6), (-1.0, 70.2)]
+        self.assertEqual(sndr.peak_sndr(rising), (-3.0, 79.6))
+        self.assertEqual(sndr.peak_sndr(reversed(rising)), (-3.0, 79.6))
+        self.assertEqual(sndr.peak_sndr([(-6.0, 80.5), (-3.0, 79.5)]), (-6.0, 80.5))
+        self.assertEqual(sndr.peak_sndr([(-3.0, 79.5), (-6.0, 80.5)]), (-6.0, 80.5))
+
     def test_sign_of_bits(self):
         # 1 is +FS: a record of ones, then zeros, then ones
         with tempfile.TemporaryDirectory() as folder:
@@ -120,6 +128,10 @@ class BadInput(unittest.TestCase):
         x[100] = np.nan
         with self.assertRaisesRegex(sndr.RecordError, "not finite"):
             sndr.analyse(x, FS, BAND)
+
+    def test_empty_sweep(self):
+        with self.assertRaisesRegex(ValueError, "at least one point"):
+            sndr.peak_sndr([])
 
     def test_command_fails(self):
         self.assertEqual(sndr.main([self.case("bits_garbled.txt")]), 2)
