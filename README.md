@@ -110,8 +110,9 @@ there. The bold figures miss and stand in signoff/pending with their reasons. Th
 does not close within the 12 uA quiescent row with this input stage, as worked out in
 doc/opamp-operating-point.md, and it is the figure that the model's SNDR will rest on. The
 linearity residual at ff_hot is the op-amp's: with an ideal op-amp the same bench reads 0.96 uV.
-The SNDR (model), the model's agreement with the transistors, the logic bench and the sequencer's
-flow are not built yet, so those rows are pending too. The wake-up stretch row of 5 us is printed
+The SNDR comes from the model and misses at every corner on that noise (see Model below). The
+model's agreement with the transistors, the logic bench and the sequencer's flow are not built
+yet, so those rows are pending too. The wake-up stretch row of 5 us is printed
 as unmet, since eight wake cycles give 9.76 us.
 
 ### Mismatch
@@ -215,10 +216,108 @@ Figures that miss are listed with their reasons in signoff/pending. The findings
 reviews, with their runs, are in doc/design_review.rst, and the failures met on the way in
 doc/design-notes.md.
 
+## Model
+
+The model in model/ is a real-number SystemVerilog description of the loop, run in Icarus
+Verilog. It contains one module for each block: integrator.sv (both integrators), comparator.sv
+and the top cumbra_model.sv, which instantiates the sequencer's own RTL (rtl/sequencer.sv,
+unchanged) so that clk, en, rst_int, rst_cmp, dv and dout are the sequencer's. The testbench
+cumbra_model_tb.sv drives a tone or a DC level and writes the decisions after dv in the record
+format of model/sndr.py. Voltages are taken from vcm and pass between modules through
+$realtobits.
+
+At the end of each phase 2 an integrator conserves the charge of its summing node's island:
+
+    Ci x[n+1] - Ctot e(x[n+1]) = Ci x[n] - (Ci + Cp) e(x[n]) + Cs (w[n] - b[n]) - Cdac v[n]
+
+Here w is the level sampled in phase 1 (vin, or x1 for the second integrator), b is the sampling
+capacitor's bottom plate in phase 2 (v for the shared Cs1, vcm for Cs2a), Cdac is Cs2b in the
+second integrator and nothing in the first, Ctot = Ci + Cp + Cs + Cdac, and e(x) is the op-amp's
+summing-node level against its output, a cubic that holds the finite gain and its curvature.
+Four fixed-point steps solve the equation. The output then slews and settles over the phase-2
+window, and phase 1 recovers all of the remaining error but the sampling capacitors' share,
+Cs/Ctot, which is the charge that stays on them.
+
+| effect | how the model holds it | parameters and the deck that makes them |
+|---|---|---|
+| capacitors | the charge equation above | Cs1, Ci1, Cs2a, Cs2b, Ci2 from the MIM instances of circuits/integrator.spice at the corner (noise.sp, AC) |
+| summing-node parasitic | Cp in the island | each integrator's feedback factor in phase 2, Cp = Ci/beta - Ci - Cs (noise.sp) |
+| finite gain | e(x), fitted over +-0.4 V | each op-amp in inverting unity gain through 1 Gohm, output swept over +-0.45 V (gain.sp) |
+| class AB slewing and settling | per integrator and edge, a slew rate, then a time constant | a 0.2 V step of x1 and a 0.1 V step of x2 each way on the integrators with their switches, clock generator and bias (steps.sp) |
+| kT/C | 2kT/C a cycle on Cs1, Cs2a and Cs2b, for sampling and transfer | the capacitors above and the corner's temperature |
+| first op-amp noise | one draw a cycle added to the sampled vin | .noise of the first integrator in phase 2 (noise.sp), in band and sampled as in opamp_noise |
+| comparator offset | the decision threshold | the trip points after a 0 and after a 1, bisected to 0.5 mV (offset.sp) |
+| wake-up | the power-down level, the approach to the reset level at the op-amp's slew and settling, the step when the reset switch opens, and the bias current over its final value | steps.sp, from power-down with en 5 ns after a rising edge and the reset released four cycles later |
+
+The slew rate and time constant of each edge are the pair whose step reaches half its size and
+comes within 1 mV at the times the transistors take. Where the transistors' tail is slower than
+any such pair allows, the edge is taken as linear. The op-amp's in-band noise is drawn white,
+with the power that .noise gives from 20 Hz to 4 kHz. A 1/f shape would put about a fifth of that
+power below 62.5 Hz, inside the DC lobe that the SNDR measurement sets aside, so the white draw is
+the pessimistic choice. Every draw is $dist_normal with a fixed seed (SIGNOFF_SEED, or 1).
+
+The model leaves out the second op-amp's noise, which the first integrator shapes, the switches'
+charge injection other than at the reset's release, the input switch's charge from the source,
+the references' settling, x1's loading by Cs2a in phase 1, the comparator's hysteresis and
+metastability, and every memory of the op-amp's slow internal nodes. The last is what the lin
+bench and the transistor tone point at, so the model does not show that distortion. At DC the
+tt model gives 26, 70 and 95 ones of 128 at -0.6, +0.1 and +0.5 FS, one fewer than mod at each.
+
+### The sndr bench
+
+`signoff sim signoff/cumbra.toml sndr --corner CORNER --samples 0` runs benches/sndr.py, which
+writes the four decks of benches/sndr/ into the run folder with the corner's header and the
+cells' netlists (the first op-amp extracted), runs steps.sp on one core while noise.sp, gain.sp
+and offset.sp run on the other, and prints every parameter. It then compiles the model with the
+parameters as an include, runs it at 1 kHz for 65536 decisions after dv at ten amplitudes from
+-1 to -40 dBFS and once at -3 dBFS with the noise off, and takes each SNDR with model/sndr.py
+(Blackman-Harris window, 4 kHz band). It exits non-zero when a simulation, a measurement or a
+model run fails.
+
+### Model figures
+
+Every figure below is from the model, with parameters from `signoff sim signoff/cumbra.toml sndr
+--corner CORNER --samples 0 -j 1` (first op-amp extracted, every other block on its schematic).
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| SNDR at -3 dBFS (dB) | at least 80, stretch 86 | **76.77** | **77.76** | **75.56** |
+| SNDR at -6 dBFS (dB) | | 74.61 | 75.55 | 74.10 |
+| SNDR at -40 dBFS (dB) | | 40.75 | 41.70 | 39.98 |
+| peak SNDR over the sweep (dB) | | 76.77 | 77.78 | 75.91 |
+| amplitude of the peak (dBFS) | | -3 | -4 | -4 |
+| SNDR at -3 dBFS with every noise source off (dB) | | 82.09 | 82.25 | 82.24 |
+| third harmonic at -3 dBFS (dBc) | | -85.0 | -84.8 | -84.2 |
+| first op-amp noise, in band and sampled (uV) | | 23.23 | 20.66 | 25.87 |
+| kT/C of Cs1 in band (uV) | | 6.57 | 5.46 | 7.63 |
+| first op-amp DC gain (dB) | | 80.8 | 79.3 | 81.0 |
+| x1 step, rising and falling, settled to 1 mV (ns) | | 110, 70 | 153, 132 | 97, 72 |
+| x2 step, rising and falling, settled to 1 mV (ns) | | 174, 183 | 235, 245 | 125, 139 |
+| comparator offset (mV) | | 0.50 | 0.50 | 1.50 |
+| enable to dv (us) | | 9.761 | 9.761 | 9.761 |
+| bench time, one corner on two cores of a shared machine (min:s) | | 1:45 | 1:30 | 1:34 |
+
+The SNDR misses the specification's 80 dB at every corner, and the cause is the first op-amp's
+noise, the figure that already misses its own 8 uV row. With every noise source off the model
+reads 82.1 to 82.3 dB, the ideal loop's own limit, so finite gain, settling and offsets cost
+nothing that shows. Runs of the tt model by hand, with only the op-amp's noise changed, read 81.65,
+80.31, 79.99 and 78.89 dB for 0, 5, 8 and 13 uV, so the row needs the op-amp under about 8 uV.
+The 86 dB stretch row lies above the ideal loop's limit and stays printed as unmet. One record
+scatters by a few tenths of a decibel: at tt the same model read 77.17 dB for an amplitude
+0.0003 dB higher. With the noise off, the ideal loop's SNDR at -3 dBFS moves between 80.7 and
+82.9 dB with the tone's phase, so the quiet figure is not a row.
+
+The planted fault tests/faults/ci1_unit_missing.patch leaves one of Ci1's four units out. The
+model then reads a1 = 0.333 and 72.49 dB at tt (75.16 dB with the noise off), and integ, the
+shortest bench that catches it, reads a rising step of 0.535 V against the 0.396 to 0.404 V of
+its own row. Since the sndr row misses without the fault, the fault is aimed at integ's step row
+(`signoff sim` on a patched copy at tt, both benches).
+
 ## Running it
 
-You need ngspice 45 with XSPICE, Verilator, GNU make, a C++ compiler, Python 3 with NumPy, and
-KLayout's Python module (or the klayout program) to draw the op-amp. The sign-off also needs
+You need ngspice 45 with XSPICE, Verilator, Icarus Verilog 12 or later, GNU make, a C++
+compiler, Python 3 with NumPy, and KLayout's Python module (or the klayout program) to draw the
+op-amp. The sign-off also needs
 Magic and netgen, and `signoff`, the project's sign-off command, which must be on PATH. PDK_ROOT
 must point at the folder that holds sky130A. The make targets stop with a message naming whichever
 is missing. On Debian, NumPy comes from the python3-numpy package, and the klayout module from
@@ -243,7 +342,7 @@ signoff/cumbra.toml and signoff/opamp.toml. The verdict is the last line of each
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, and the target fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff/opamp.toml signs
 off the drawn op-amp alone and ends in SIGNOFF PASS, and signoff/cumbra.toml ends in SIGNOFF OPEN
-until the model and the sequencer's flow are built.
+while the rows in signoff/pending stay open.
 
 Three more targets run what CI leaves out:
 
@@ -266,9 +365,9 @@ rtl/ and the op-amp's layout, and calls `make test`.
 |---|---|
 | cells/ | leaf blocks: opamp, opamp2, bias, clkgen, bsw, tgate, sw, comparator, refsw, inv |
 | circuits/ | the integrators, split into their switch networks and op-amps, and the analog top |
-| benches/ | ngspice decks, one per bench, the tone's post script and the crossings' configuration |
+| benches/ | ngspice decks, one per bench, the tone's post script, the sndr bench (sndr.py and its decks in sndr/) and the crossings' configuration |
 | layout/ | the op-amp's layout script and the script that draws its picture |
-| model/ | the SNDR measurement (sndr.py, NumPy) |
+| model/ | the real-number model (SystemVerilog, for Icarus) and the SNDR measurement (sndr.py, NumPy) |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | signoff/ | the sign-off configurations, the specification's locked limits and the pending list |
 | tests/ | the SNDR module's unit tests, their inputs (cases/) and the planted faults (faults/) |

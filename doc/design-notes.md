@@ -336,3 +336,48 @@ harmonics up to the fifth near -72 dBc at ff_hot, where the first cut read 78.1,
 The lin bench reads at most 29 uV at the same corners, so the cause lies in what it does not
 exercise: a moving input, the loop's states, or the comparator and references. It is not found
 or mended yet.
+
+## Model and its SNDR bench
+
+Figures in this section are from `signoff sim signoff/cumbra.toml sndr --corner CORNER --samples 0`
+with the first op-amp extracted. SNDR figures are the model's, and the step, bias and noise
+figures are the block simulations that set its parameters.
+
+**Bias current read through its ringing.** The steps deck first read the bias current's
+approach from the current in Vib1. The trapezoidal rule left a point-to-point ringing of about
+1 % on it 1.5 us after enable, so its last exit from the 2 % band read 3.6 us at tt. The deck now
+reads the current through a 2 ns filter (an F source into 1 Mohm and 2 fF), and the exit from the
+10 % band reads 366 ns. The current also approaches from above, since the start-up kick drives
+about 30 uA into the op-amp's bias diode for a few tens of nanoseconds. The model's bias current
+therefore takes the side of its approach from the deck instead of rising from zero.
+
+**A 20-80 % slope is no slew rate for the second integrator.** x2 crossed the 20 % level of its
+0.08 V step 0.02 ns after p2d at tt, on the kick that the reference edge puts on it, and reached
+80 % at 64 ns, which read as 0.76 V/us. The large-signal part of both integrators is the
+recovery from the summing node's kick (x1 first moves 0.55 V the wrong way), not a ramp. Each
+edge's slew rate and time constant are now the pair that reproduces the transistors' time to half
+the step and to 1 mV, which are the times that decide the error left at the end of phase 2.
+
+**A figure named like an error stopped the bench.** The filter that fails the bench on ngspice's
+error lines matched a vector named error_at_band. The vector is renamed, and the filter now takes
+only "error" or "fatal" followed by a colon or a space.
+
+**Icarus included a stale parameter file.** Icarus searches the working directory for an include
+before the -I folders, so a model_params.svh with ideal values, left in the folder where the
+model was compiled by hand, replaced the corner's parameters without a warning. The bench now
+compiles and runs the model in its own run folder. Icarus 12.0 and 13.0 then give the same 65536
+decisions at tt.
+
+**Charge at the second integrator's reset release.** x2 moves 19 mV when its reset switch opens
+at tt (x2_release_mv, 17 and 24 mV at ss_cold and ff_hot), and about 5 mV a cycle afterwards
+from its switches' charge (steps.sp, tt, the x2 levels at the end of cycles 5 and 7 against the
+charge that Cs2a and Cs2b carry). The loop absorbs both as a shift of x1 of about 10 mV. The
+model holds the release step and leaves out the charge per cycle.
+
+**SNDR short of 80 dB on the op-amp's noise (open).** The model reads 76.77, 77.76 and 75.56 dB
+at tt, ss_cold and ff_hot. With every noise source off it reads 82.09, 82.25 and 82.24 dB, so the
+capacitors, finite gain (79 to 81 dB), settling and offsets cost nothing that shows, and the
+first op-amp's 20.7 to 25.9 uV of in-band and sampled noise is the cause. With the tt parameters
+and only that noise changed by hand, the model read 81.65, 80.31, 79.99 and 78.89 dB for 0, 5, 8
+and 13 uV, so the 80 dB row needs the op-amp's noise somewhat under the 8 uV of its own row. The
+op-amp operating-point document shows why this input stage does not reach it within 12 uA.
