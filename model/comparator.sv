@@ -1,4 +1,5 @@
 // Clocked comparator
+`timescale 1ns / 1fs
 
 module comparator #(
     parameter real OFFSET = 0.0

@@ -1,4 +1,5 @@
 // Cumbra modulator model
+`timescale 1ns / 1fs
 
 module cumbra_model #(
     // first integrator

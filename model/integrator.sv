@@ -1,4 +1,5 @@
 // Switched-capacitor integrator
+`timescale 1ns / 1fs
 
 module integrator #(
     parameter real CS_SIGNAL = 1.5e-12,

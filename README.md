@@ -281,13 +281,13 @@ Every figure below is from the model, with parameters from `signoff sim signoff/
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SNDR at -3 dBFS (dB) | at least 80, stretch 86 | **76.77** | **77.76** | **75.56** |
-| SNDR at -6 dBFS (dB) | | 74.61 | 75.55 | 74.10 |
-| SNDR at -40 dBFS (dB) | | 40.75 | 41.70 | 39.98 |
-| peak SNDR over the sweep (dB) | | 76.77 | 77.78 | 75.91 |
-| amplitude of the peak (dBFS) | | -3 | -4 | -4 |
-| SNDR at -3 dBFS with every noise source off (dB) | | 82.09 | 82.25 | 82.24 |
-| third harmonic at -3 dBFS (dBc) | | -85.0 | -84.8 | -84.2 |
+| SNDR at -3 dBFS (dB) | at least 80, stretch 86 | **76.44** | **77.43** | **75.49** |
+| SNDR at -6 dBFS (dB) | | 74.62 | 75.63 | 74.09 |
+| SNDR at -40 dBFS (dB) | | 40.90 | 41.62 | 40.01 |
+| peak SNDR over the sweep (dB) | | 76.44 | 77.43 | 75.76 |
+| amplitude of the peak (dBFS) | | -3 | -3 | -4 |
+| SNDR at -3 dBFS with every noise source off (dB) | | 81.81 | 81.89 | 82.89 |
+| third harmonic at -3 dBFS (dBc) | | -84.4 | -83.7 | -84.4 |
 | first op-amp noise, in band and sampled (uV) | | 23.23 | 20.66 | 25.87 |
 | kT/C of Cs1 in band (uV) | | 6.57 | 5.46 | 7.63 |
 | first op-amp DC gain (dB) | | 80.8 | 79.3 | 81.0 |
@@ -295,23 +295,24 @@ Every figure below is from the model, with parameters from `signoff sim signoff/
 | x2 step, rising and falling, settled to 1 mV (ns) | | 174, 183 | 235, 245 | 125, 139 |
 | comparator offset (mV) | | 0.50 | 0.50 | 1.50 |
 | enable to dv (us) | | 9.761 | 9.761 | 9.761 |
-| bench time, one corner on two cores of a shared machine (min:s) | | 1:45 | 1:30 | 1:34 |
+| bench time, one corner on two cores of a shared machine (min:s) | | 1:36 | 1:42 | 1:40 |
 
 The SNDR misses the specification's 80 dB at every corner, and the cause is the first op-amp's
 noise, the figure that already misses its own 8 uV row. With every noise source off the model
-reads 82.1 to 82.3 dB, the ideal loop's own limit, so finite gain, settling and offsets cost
-nothing that shows. Runs of the tt model by hand, with only the op-amp's noise changed, read 81.65,
-80.31, 79.99 and 78.89 dB for 0, 5, 8 and 13 uV, so the row needs the op-amp under about 8 uV.
+reads 81.8 to 82.9 dB, the ideal loop's own limit, so finite gain, settling and offsets cost
+nothing that shows. Runs of the tt model by hand, with only the op-amp's noise changed, read 81.67,
+80.61, 79.82 and 78.82 dB for 0, 5, 8 and 13 uV, so the row needs the op-amp under about 7 uV.
 The 86 dB stretch row lies above the ideal loop's limit and stays printed as unmet. One record
-scatters by a few tenths of a decibel: at tt the same model read 77.17 dB for an amplitude
-0.0003 dB higher. With the noise off, the ideal loop's SNDR at -3 dBFS moves between 80.7 and
+scatters by a few tenths of a decibel: at tt the same model read 76.17 to 76.77 dB for
+amplitudes within 0.003 dB of -3 dBFS. With the noise off, the ideal loop's SNDR at -3 dBFS moves between 80.7 and
 82.9 dB with the tone's phase, so the quiet figure is not a row.
 
 The planted fault tests/faults/ci1_unit_missing.patch leaves one of Ci1's four units out. The
-model then reads a1 = 0.333 and 72.49 dB at tt (75.16 dB with the noise off), and integ, the
+model then reads a1 = 0.333 and 73.80 dB at tt (75.20 dB with the noise off), and integ, the
 shortest bench that catches it, reads a rising step of 0.535 V against the 0.396 to 0.404 V of
-its own row. Since the sndr row misses without the fault, the fault is aimed at integ's step row
-(`signoff sim` on a patched copy at tt, both benches).
+its own row, 0.533 to 0.535 V at the three corners. Since the sndr row misses without the fault,
+the fault is aimed at integ's step row (`signoff sim` on a patched copy at tt for both benches,
+and the faulted run of `signoff run signoff/cumbra.toml --only faults` for integ).
 
 ## Running it
 

@@ -374,10 +374,18 @@ from its switches' charge (steps.sp, tt, the x2 levels at the end of cycles 5 an
 charge that Cs2a and Cs2b carry). The loop absorbs both as a shift of x1 of about 10 mV. The
 model holds the release step and leaves out the charge per cycle.
 
-**SNDR short of 80 dB on the op-amp's noise (open).** The model reads 76.77, 77.76 and 75.56 dB
-at tt, ss_cold and ff_hot. With every noise source off it reads 82.09, 82.25 and 82.24 dB, so the
+**Model time read in seconds.** The top and the integrators first had no timescale of their
+own, since they came before the testbench in the compile order, so $realtime in the top counted
+seconds while the bias formula took nanoseconds. The bias ratio then stayed at 1.75 for the whole
+run, which sped up every slew and time constant in the model. Every model file now sets 1 ns,
+and the ratio is 1.05 in the first cycle after enable and within 0.03 % of 1 from the second. The SNDR
+moved by up to 0.3 dB, within one record's scatter, since the settling was complete either way.
+
+**SNDR short of 80 dB on the op-amp's noise (open).** The model reads 76.44, 77.43 and 75.49 dB
+at tt, ss_cold and ff_hot. With every noise source off it reads 81.81, 81.89 and 82.89 dB, so the
 capacitors, finite gain (79 to 81 dB), settling and offsets cost nothing that shows, and the
 first op-amp's 20.7 to 25.9 uV of in-band and sampled noise is the cause. With the tt parameters
-and only that noise changed by hand, the model read 81.65, 80.31, 79.99 and 78.89 dB for 0, 5, 8
-and 13 uV, so the 80 dB row needs the op-amp's noise somewhat under the 8 uV of its own row. The
-op-amp operating-point document shows why this input stage does not reach it within 12 uA.
+and only that noise changed by hand, the model read 81.67, 80.61, 79.82 and 78.82 dB for 0, 5, 8
+and 13 uV, so the 80 dB row needs the op-amp's noise under about 7 uV, a little below the 8 uV of
+its own row. The op-amp operating-point document shows why this input stage does not reach it
+within 12 uA.
