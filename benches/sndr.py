@@ -259,6 +259,7 @@ def derive(logs, folder, temperature, vcm, vrefp, vrefn):
         "SLEW1_RISE": edges[("x1", "rise")][0], "SLEW1_FALL": edges[("x1", "fall")][0],
         "TAU1_RISE": edges[("x1", "rise")][1], "TAU1_FALL": edges[("x1", "fall")][1],
         "X1_POWER_DOWN": wake["x1_pd_v"], "X1_RESET": wake["x1_reset_v"], "X1_RELEASE": found[("x1", 5)][0],
+        # in-band flicker and sampled thermal noise as one white draw a cycle of the same in-band power
         "OPAMP1_NOISE": vn_total * 1e-6 * math.sqrt(OSR),
         "CS2A": cs2a, "CS2B": cs2b, "CI2": ci2, "CP2": cp2,
         "ERROR2_0": error2[0], "ERROR2_1": error2[1], "ERROR2_2": error2[2], "ERROR2_3": error2[3],

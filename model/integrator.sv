@@ -95,7 +95,8 @@ module integrator #(
             if (resetting) x = x + X_RELEASE - X_RESET;
             resetting = 1'b0;
 
-            // sampled levels with kT/C and op-amp noise
+            // Add kT/C and op-amp noise to the sampled levels. The op-amp's flicker is drawn white,
+            // with the power that .noise gives it from 20 Hz to 4 kHz, not shaped as 1/f.
             w = $bitstoreal(signal_held);
             v = q ? V_HIGH : V_LOW;
             v_dac = v;

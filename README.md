@@ -212,6 +212,10 @@ signoff/cumbra.toml mod --corner tt --samples 0`), so mod misses the aim of 5 mi
 corner. The first cut's mod took about 255 s. The bootstrapped switches, eighteen of them in mod's
 three modulators, and the extracted op-amp's wiring capacitors multiply the time points.
 
+The sndr bench takes about 1.7 minutes a corner on two cores of a machine shared with three other
+ngspice runs (`signoff sim`, see Model below), and its planted fault reruns integ's step row at
+each corner. CI has not been run with them yet.
+
 Figures that miss are listed with their reasons in signoff/pending. The findings of both design
 reviews, with their runs, are in doc/design_review.rst, and the failures met on the way in
 doc/design-notes.md.
