@@ -365,8 +365,9 @@ only "error" or "fatal" followed by a colon or a space.
 **Icarus included a stale parameter file.** Icarus searches the working directory for an include
 before the -I folders, so a model_params.svh with ideal values, left in the folder where the
 model was compiled by hand, replaced the corner's parameters without a warning. The bench now
-compiles and runs the model in its own run folder. Icarus 12.0 and 13.0 then give the same 65536
-decisions at tt.
+compiles and runs the model in its own run folder. Icarus 12.0 and 13.0 then agree on the first
+31191 decisions at tt and differ in 196 of the 65536, as rounding moves a chaotic loop, and read
+76.43 and 76.44 dB.
 
 **Charge at the second integrator's reset release.** x2 moves 19 mV when its reset switch opens
 at tt (x2_release_mv, 17 and 24 mV at ss_cold and ff_hot), and about 5 mV a cycle afterwards
