@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tools cosim gds tt unit test tone crossings flow clean
+.PHONY: all tools cosim gds tt unit test tone crossings flow logic clean
 
 all: cosim gds
 
@@ -68,6 +68,10 @@ crossings: tools cosim gds
 # take the sequencer through the stock OpenROAD flow and print its figures
 flow:
 	bash flow/run.sh
+
+# run the sequencer's self-checking bench around the model and its reset test in Icarus
+logic:
+	bash logic/run.sh
 
 # test the SNDR measurement
 unit:
