@@ -23,7 +23,8 @@ def ideal_bits(u):
     x1 = x2 = 0.0
     bits = np.empty(u.size, dtype=int)
     for n, un in enumerate(u):
-        v = 0.4 if x2 >= 0 else -0.4
+        # the first decision is the forced -1, as in the circuit
+        v = 0.4 if n > 0 and x2 >= 0 else -0.4
         bits[n] = 1 if v > 0 else 0
         x1, x2 = x1 + 0.25 * (un - v), x2 + 0.5 * x1 - 0.25 * v
     return bits
