@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tools cosim gds tt unit test tone crossings flow logic clean
+.PHONY: all tools cosim gds tt unit test tone crossings flow logic datasheet clean
 
 all: cosim gds
 
@@ -69,6 +69,13 @@ crossings: tools cosim gds
 # take the sequencer through the stock OpenROAD flow and print its figures
 flow:
 	bash flow/run.sh
+
+# run the benches behind the datasheet's plots at the three corners, then draw them
+DATASHEET_BENCHES := integ opamp_loop wake sndr
+
+datasheet: tools cosim gds
+	signoff sim signoff/cumbra.toml $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out $(BUILD)/datasheet
+	python3 doc/plots.py $(BUILD)/datasheet
 
 # run the sequencer's self-checking bench around the model and its reset test in Icarus
 logic:

@@ -11,6 +11,8 @@ import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import plot as layout_plot  # noqa: E402
 import sndr  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -90,11 +92,10 @@ def loop_plot(runs):
 
 
 def spectrum_plot(runs):
-    folder = run_folder(runs, "sndr", "tt")
-    records = sorted(name for name in os.listdir(folder) if name.endswith(".bits"))
-    if not records:
-        raise SystemExit(f"error: the sndr run in {folder} left no bit record")
-    bits, fs = sndr.read_bits(os.path.join(folder, records[0]))
+    record = os.path.join(run_folder(runs, "sndr", "tt"), "tone_m3.bits")
+    if not os.path.isfile(record):
+        raise SystemExit(f"error: the sndr run left no {record}")
+    bits, fs = sndr.read_bits(record)
     window = sndr.window("blackman-harris", bits.size)
     power = np.abs(np.fft.rfft(bits * window)) ** 2
     full_scale = sndr.lobe_power_of_sine(window, 4)
@@ -106,9 +107,37 @@ def spectrum_plot(runs):
     axis.set_ylim(-180, 10)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS per bin")
-    axis.set_title(f"Model output spectrum at tt, {bits.size} points")
+    axis.set_title(f"Model output spectrum at tt, -3 dBFS, {bits.size} points")
     axis.grid(alpha=0.3, which="both")
     save(figure, "model-spectrum.png")
+
+
+def sweep_plot(runs):
+    folder = run_folder(runs, "sndr", "tt")
+    with open(os.path.join(folder, "command.log")) as log:
+        text = log.read()
+    points = []
+    for line in text.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0].startswith("sndr_m") and words[0].endswith("_db"):
+            points.append((-float(words[0][6:-3]), float(words[1])))
+    if len(points) < 3:
+        raise SystemExit(f"error: the sndr run in {folder} printed no amplitude sweep")
+    points.sort()
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot([p[0] for p in points], [p[1] for p in points], marker="o", linewidth=1)
+    axis.set_xlabel("input amplitude (dBFS)")
+    axis.set_ylabel("SNDR in 4 kHz (dB)")
+    axis.set_title("Model SNDR against amplitude at tt, 65536 points")
+    axis.grid(alpha=0.3)
+    save(figure, "sndr-amplitude.png")
+
+
+def layout_picture():
+    source = os.path.join(ROOT, "build", "gds", "opamp.gds")
+    if not os.path.isfile(source):
+        raise SystemExit("error: build/gds/opamp.gds is missing; run 'make gds' first")
+    layout_plot.draw(source, os.path.join(ROOT, "doc", "opamp-layout.png"))
 
 
 def main():
@@ -118,6 +147,8 @@ def main():
     wake_plot(runs)
     loop_plot(runs)
     spectrum_plot(runs)
+    sweep_plot(runs)
+    layout_picture()
     return 0
 
 

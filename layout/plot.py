@@ -20,9 +20,7 @@ STYLE = [
 ]
 
 
-def main():
-    source = sys.argv[1] if len(sys.argv) > 1 else "build/gds/opamp.gds"
-    target = sys.argv[2] if len(sys.argv) > 2 else "doc/opamp-layout.png"
+def draw(source, target):
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -51,4 +49,6 @@ def main():
     print("wrote " + target)
 
 
-main()
+if __name__ == "__main__":
+    draw(sys.argv[1] if len(sys.argv) > 1 else "build/gds/opamp.gds",
+         sys.argv[2] if len(sys.argv) > 2 else "doc/opamp-layout.png")

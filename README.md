@@ -229,6 +229,25 @@ flop at the fast corner, where the slack is 0.222 ns without the derate. KLayout
 LVS are not run on the routed block (the flow's `make lvs` fails as installed), and neither is a
 gate-level simulation of the routed netlist.
 
+### Sequencer logic
+
+`make logic` runs logic/run.sh, which compiles two testbenches in Icarus Verilog and prints their
+figures. logic/sequencer_tb.sv runs rtl/sequencer.sv inside the model of the modulator (model/,
+with its default parameters and its noise off) and checks:
+
+- dv rises on the tenth rising clock edge after en, together with the fall of rst_int,
+- rst_cmp falls one clock cycle after rst_int,
+- dout equals the model's decision of the previous cycle while dv is high, and is low before,
+- en dropped in the middle of a wake-up or of a conversion, and rst_n during a conversion, return
+  every output to its reset state at once, and the wake-up count starts again from zero.
+
+Every miss is printed with its time and counted in logic.failures. logic/sequencer_reset_tb.sv
+leaves every flip-flop unknown, as Icarus does, applies rst_n with en and q unknown as well, and
+counts the samples after it in which any output is unknown (logic.unknown_outputs). Both read 0
+(`bash logic/run.sh`, Icarus 13, 163 decisions compared). The planted fault
+tests/faults/sequencer_rst_cmp_with_rst_int.patch releases the comparator on the same edge as the
+integrators, and the bench counts 2 failures on it.
+
 ### Run times
 
 The last CI run, `.ci/run` on a clean clone with an empty HOME on an otherwise idle machine of
@@ -382,13 +401,16 @@ off the drawn op-amp alone and ends in SIGNOFF PASS, and signoff/cumbra.toml end
 while the rows in signoff/pending stay open. The sign-off of cumbra.toml includes the sequencer's
 flow (the flow bench), which `make flow` also runs alone in about a minute.
 
-Three more targets run what CI leaves out:
+More targets run what CI leaves out, or one part of it:
 
 | target | what it runs | time on 8 cores |
 |---|---|---|
-| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 8192 decisions, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | about 100 minutes |
+| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 4096 decisions at reltol 1e-4, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | TONE_TIME |
 | `make crossings` | each block's shortest bench at the five crossings above, in build/crossings | about 20 minutes |
 | `make gds` | the op-amp's layout into build/gds/opamp.gds | seconds |
+| `make flow` | the sequencer through OpenROAD-flow-scripts, its four figures | about a minute |
+| `make logic` | the sequencer's bench around the model and its reset test in Icarus | seconds |
+| `make datasheet` | the benches behind the datasheet's plots, then doc/plots.py | DATASHEET_TIME |
 
 While designing, you can run one bench at one corner with
 `signoff sim signoff/cumbra.toml BENCH --corner tt --samples 0`. Benches that probe device
@@ -403,11 +425,12 @@ rtl/ and the op-amp's layout, and calls `make test`.
 |---|---|
 | cells/ | leaf blocks: opamp, opamp2, bias, clkgen, bsw, tgate, sw, comparator, refsw, inv |
 | circuits/ | the integrators, split into their switch networks and op-amps, and the analog top |
-| benches/ | ngspice decks, one per bench, the tone's post script, the sndr bench (sndr.py and its decks in sndr/) and the crossings' configuration |
+| benches/ | ngspice decks, one per bench, the tone's post script, the sndr and agree benches (sndr.py and agree.py, their decks in sndr/ and agree/) and the crossings' configuration |
 | layout/ | the op-amp's layout script and the script that draws its picture |
 | model/ | the real-number model (SystemVerilog, for Icarus) and the SNDR measurement (sndr.py, NumPy) |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | flow/ | the sequencer's OpenROAD-flow-scripts configuration, SDC, run script and report |
+| logic/ | the sequencer's testbench around the model, its reset test and their run script |
 | signoff/ | the sign-off configurations, the specification's locked limits and the pending list |
 | tests/ | the SNDR module's unit tests, their inputs (cases/) and the planted faults (faults/) |
-| doc/ | the review table, the design notes, the op-amp's operating point and its layout picture |
+| doc/ | the datasheet and its plots (plots.py), the review table, the design notes and the op-amp's operating point |
