@@ -314,8 +314,8 @@ The model leaves out the second op-amp's noise, which the first integrator shape
 charge injection other than at the reset's release, the input switch's charge from the source,
 the references' settling, x1's loading by Cs2a in phase 1, the comparator's hysteresis and
 metastability, and every memory of the op-amp's slow internal nodes. The last is what the lin
-bench and the transistor tone point at, so the model does not show that distortion. At DC the
-tt model gives 26, 70 and 95 ones of 128 at -0.6, +0.1 and +0.5 FS, one fewer than mod at each.
+bench points at, so the model does not show that residual. The agree bench compares the model's
+decisions with the transistors' at three DC inputs (below).
 
 ### The sndr bench
 

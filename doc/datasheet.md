@@ -1,0 +1,133 @@
+# Cumbra datasheet
+
+Cumbra is a second-order, single-bit, switched-capacitor delta-sigma modulator for the microphone
+channel of a voice codec, on SKY130. It samples at 1.024 MHz and converts a 4 kHz band at an
+oversampling ratio of 128. The analog core draws 30 uA while it converts, is powered down when
+en is low, and raises data-valid 9.76 us after en rises. You supply the clock, the references
+and the common mode, and you take a one-bit stream (dout) with a data-valid flag (dv) for your
+decimation filter.
+
+The loop is the Boser-Wooley structure with both integrator states halved (a1 = 0.25, a2 = 0.5,
+b2 = 0.25), so its noise transfer function is (1 - z^-1)^2. Both integrator op-amps have a class
+AB input stage: a flipped voltage follower holds the input pair's common source, and a CMOS
+common-mode detector drives it, so the op-amps slew far beyond their quiescent current. Every
+switch whose terminals leave the 0.7 to 1.1 V window is a bootstrapped NMOS.
+
+Every figure below says whether it comes from the model, from the schematic, or from the
+extracted layout of the first op-amp (with every other block on its schematic), and names the
+run that gave it. No figure is trimmed.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vin | analog in | input, 0.5 to 1.3 V, full scale +-0.4 V around vcm, through up to 1 kohm |
+| vrefp, vrefn | analog in | references, 1.3 V and 0.5 V |
+| vcm | analog in | common mode, 0.9 V |
+| clk | digital in | 1.024 MHz master clock, also running in power-down |
+| en | digital in | high to convert; low powers the analog core down |
+| rst_n | digital in | asynchronous reset of the sequencer, active low |
+| dout | digital out | the decision, retimed on the rising edge of clk; 1 means vin above the loop's feedback |
+| dv | digital out | data valid, high while dout carries conversions |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The analog top (circuits/cumbra.spice) also brings out the comparator decision q and takes
+rst_int and rst_cmp from the sequencer (rtl/sequencer.sv), which sits in the digital domain.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| clock frequency | | 1.024 | | MHz |
+| input range vin | 0.5 | | 1.3 | V |
+| source impedance of vin | | | 1 | kohm |
+| reference vrefp, vrefn | | 1.3, 0.5 | | V |
+| common mode vcm | | 0.9 | | V |
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
+ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+## Performance
+
+| parameter | condition | tt | ss_cold | ff_hot | limit | source and run |
+|---|---|---|---|---|---|---|
+| SNDR in 4 kHz | 1 kHz, -3 dBFS, 65536 points | **76.4** | **77.4** | **75.5** | at least 80 dB | model, sndr bench |
+| SNDR in 4 kHz | 1 kHz, -6 dBFS | 74.6 | 75.6 | 74.1 | | model, sndr bench |
+| SNDR in 4 kHz | 1 kHz, -40 dBFS | 40.9 | 41.6 | 40.0 | | model, sndr bench |
+| peak SNDR | over -1 to -40 dBFS | 76.4 at -3 | 77.4 at -3 | 75.8 at -4 | | model, sndr bench |
+| SNDR, noise-free transistors | 1 kHz, -3 dBFS, 4096 points | TONE_TT | TONE_SS | TONE_FF | | extracted, make tone |
+| model against transistors | 128-bit means at -0.6, +0.1, +0.5 FS | 1.56 | AGREE_SS | AGREE_FF | at most 2 % FS | model and extracted, agree bench |
+| bitstream mean error | 128 bits at -0.6, +0.1, +0.5 FS | 2.19 | 2.19 | 2.19 | at most 3 % FS | extracted, mod bench |
+| active supply current | converting | 30.1 | | | at most 60 uA | extracted, mod bench |
+| power-down current | supply, vcm, references and input | 1.7 | 1.1 | 11.1 | at most 200 nA | extracted, pd bench |
+| enable to data-valid | en just after a rising clock edge | 9.76 | 9.76 | 9.76 | at most 10 us | extracted, wake bench |
+| first-op-amp noise | in band and sampled, input-referred | **23.2** | **20.7** | **25.9** | at most 8 uV (own row) | extracted, opamp_noise bench |
+| first-op-amp quiescent current | | 7.09 | 4.85 | 9.83 | at most 12 uA | extracted, integ bench |
+| first-integrator settling | 0.4 V step to 1 mV, rising and falling | 183, 145 | 243, 185 | 137, 101 | at most 250 ns | extracted, integ bench |
+| phase margin | first and second integrator, phase 2 | 73.0, 99.0 | 75.1, 98.9 | 70.8, 99.3 | at least 60 deg | extracted, pm bench |
+
+Bold figures miss their limit. The model's SNDR rests on the first op-amp's noise of 21 to
+26 uV: with every noise source off the model reads 81.8 to 82.9 dB, and the 80 dB limit needs
+that noise below about 7 uV, which the op-amp's input stage does not reach within its 12 uA.
+The transistor tone is noise-free, since ngspice's devices are silent in a transient, so it shows
+the circuit's distortion and the loop's own shaping against the ideal loop on the same record.
+
+![Model output spectrum](model-spectrum.png)
+
+![SNDR against amplitude](sndr-amplitude.png)
+
+## Timing of enable and data-valid
+
+en passes two synchronizing flip-flops, and the sequencer then counts eight cycles with both
+integrators held in reset. On the tenth rising edge of clk after en, rst_int falls and dv rises
+together. rst_cmp falls one cycle later, so the first decision fed back is a known -1 (dout = 0),
+and that is the first valid bit of dout. From then on dout is the previous cycle's decision,
+updated on each rising edge of clk. Dropping en or rst_n returns every output to its reset state
+at once (dv low, dout low), and the count starts again from zero when both are high.
+
+| event | clock edges after en rises | time at 1.024 MHz |
+|---|---|---|
+| rst_int falls, dv rises | 10 | 9.76 us |
+| rst_cmp falls | 11 | 10.7 us |
+| first valid dout | on the edge after dv | |
+
+At data-valid the bias current is within 0.01 % of its final value and both integrators are within
+3.4 mV of their reset levels at every corner (extracted, wake bench).
+
+![Wake-up at tt](wake-up.png)
+
+## Power-down
+
+With en low the bias block and both op-amps are off, the clock generator stops in phase 1, and
+the sequencer holds both integrators in reset. The analog core then draws 1.7, 1.1 and 11.1 nA
+from the supply, common mode, references and input together at tt, ss_cold and ff_hot (extracted,
+pd bench). The clock may keep running. Every switch is boosted again from the first full cycle
+after en rises, well inside the ten-cycle wake-up, because the switches left closed in phase 1
+lose their boost while the core is off.
+
+## Typical application
+
+Drive vin from the microphone preamplifier through at most 1 kohm, centred on vcm. Generate vcm,
+vrefp and vrefn from a low-impedance reference with at least 100 pF of decoupling each, since the
+sampling capacitor (1.5 pF) draws its charge from them every cycle. Clock the modulator from a
+1.024 MHz clock with clean edges, and feed dout and dv to a sinc or CIC decimator of third order or
+higher followed by a half-band filter to 8 kHz. Ignore dout while dv is low. To save power between
+voice frames, take en low; the output is valid again ten clock cycles after en returns.
+
+## Design detail
+
+The first integrator's op-amp and its step at each corner, from the extracted layout (integ
+bench), and its loop gain in the integrator (opamp_loop bench):
+
+![Integrator step](integrator-step.png)
+
+![Op-amp loop gain](opamp-loop.png)
+
+The first op-amp is drawn in 84.3 x 101.0 um and passes DRC in KLayout and Magic and LVS in netgen
+(`signoff run signoff/opamp.toml`).
+
+![First op-amp layout](opamp-layout.png)
+
+The plots are drawn by doc/plots.py from the runs of `make datasheet`.
