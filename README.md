@@ -111,7 +111,7 @@ does not close within the 12 uA quiescent row with this input stage, as worked o
 doc/opamp-operating-point.md, and it is the figure that the model's SNDR will rest on. The
 linearity residual at ff_hot is the op-amp's: with an ideal op-amp the same bench reads 0.96 uV.
 The SNDR comes from the model and misses at every corner on that noise (see Model below). The
-model's agreement with the transistors is not built yet, so that row is pending too. The wake-up
+model agrees with the transistors within one decision in 128 (agree bench, below). The wake-up
 stretch row of 5 us is printed as unmet, since eight wake cycles give 9.76 us.
 
 ### Mismatch
@@ -367,6 +367,27 @@ shortest bench that catches it, reads a rising step of 0.535 V against the 0.396
 its own row, 0.533 to 0.535 V at the three corners. Since the sndr row misses without the fault,
 the fault is aimed at integ's step row (`signoff sim` on a patched copy at tt for both benches,
 and the faulted run of `signoff run signoff/cumbra.toml --only faults` for integ).
+
+### The agree bench
+
+`signoff sim signoff/cumbra.toml agree --corner CORNER --samples 0` runs benches/agree.py. It
+starts the whole modulator on transistors (benches/agree/transistors.sp, three modulators at -0.6,
++0.1 and +0.5 FS from one sequencer, as in mod) on one core, makes the model's parameters from the
+same block simulations as the sndr bench on the other, and then runs the model from the same
+reset at the same three inputs for the 128 decisions after dv. The model's noise is off, since
+the transistors are silent in a transient. The figure is the worst difference of the two 128-bit
+means, in percent of full scale, where one decision is 1.56 %.
+
+| figure (model against extracted) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ones of 128 at -0.6 FS, model and transistors | | 26, 26 | 26, 27 | 26, 27 |
+| ones of 128 at +0.1 FS, model and transistors | | 70, 71 | 70, 70 | 70, 71 |
+| ones of 128 at +0.5 FS, model and transistors | | 95, 96 | 95, 96 | 95, 96 |
+| worst difference of the means (% FS) | at most 2 | 1.56 | 1.56 | 1.56 |
+
+The runs took about 10 minutes a corner on two cores with the transistor tone on three more
+(`signoff sim ... agree --corner tt`, then ss_cold and ff_hot side by side). The model and the
+transistors differ by at most one decision in 128 at every input and corner.
 
 ## Running it
 

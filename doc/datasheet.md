@@ -58,7 +58,7 @@ ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 | SNDR in 4 kHz | 1 kHz, -40 dBFS | 40.9 | 41.6 | 40.0 | | model, sndr bench |
 | peak SNDR | over -1 to -40 dBFS | 76.4 at -3 | 77.4 at -3 | 75.8 at -4 | | model, sndr bench |
 | SNDR, noise-free transistors | 1 kHz, -3 dBFS, 4096 points | TONE_TT | TONE_SS | TONE_FF | | extracted, make tone |
-| model against transistors | 128-bit means at -0.6, +0.1, +0.5 FS | 1.56 | AGREE_SS | AGREE_FF | at most 2 % FS | model and extracted, agree bench |
+| model against transistors | 128-bit means at -0.6, +0.1, +0.5 FS | 1.56 | 1.56 | 1.56 | at most 2 % FS | model and extracted, agree bench |
 | bitstream mean error | 128 bits at -0.6, +0.1, +0.5 FS | 2.19 | 2.19 | 2.19 | at most 3 % FS | extracted, mod bench |
 | active supply current | converting | 30.1 | | | at most 60 uA | extracted, mod bench |
 | power-down current | supply, vcm, references and input | 1.7 | 1.1 | 11.1 | at most 200 nA | extracted, pd bench |
