@@ -233,13 +233,14 @@ block on its schematic, run with ``signoff sim signoff/cumbra.toml BENCH --corne
      - distortion
      - The main mechanism was the vcm wells of C3 and C4, whose current is exponential in the
        node voltage. The lin bench and its own row measure the charge per cycle over vin of 0.5
-       to 1.3 V.
+       to 1.3 V. The tone's remaining distortion was the simulator's: at reltol = 1e-3 the
+       sampled vin wanders by about 0.6 mV, and the tone bench now runs at 1e-4.
      - Row linearity: 14.4, 7.8 and 29.2 uV at tt, ss_cold and ff_hot (486 uV at tt with the
        first cut's switches). With an ideal op-amp the bench reads 0.96 uV at ff_hot, so the rest
-       is the op-amp's. Transistor tone (make tone, 8192 points): 73.8, 67.7 and 66.3 dB at tt, ss_cold
-       and ff_hot, harmonics up to the fifth near -72 dBc at ff_hot, worse than the first cut, from
-       a mechanism that lin does not see (README, "Transistor tone").
-     - open: linearity pending at ff_hot, and the tone's distortion not found yet
+       is the op-amp's. In the running loop at reltol = 1e-4 the first integrator's per-cycle
+       error has its harmonics at -104 to -109 dBc (design notes, tone entry), and make tone
+       reads TONE_SUMMARY.
+     - pending: linearity at ff_hot
    * - C9
      - wake's int1_dev_mv of 0.29 was refused as lacking a unit prefix.
      - bench
@@ -272,10 +273,12 @@ block on its schematic, run with ``signoff sim signoff/cumbra.toml BENCH --corne
    * - V3
      - SNDR estimates from 8192 points scatter by about +-0.8 dB.
      - budget
-     - The sndr row comes with the model on 65536 points. The transistor tone (make tone) has
-       8192 points and is read only for its harmonics and as a trend.
-     - The numpy SNDR module and its tests (make unit).
-     - later (sndr)
+     - The sndr row comes from the model on 65536 points. The transistor tone (make tone) has
+       4096 points and prints the ideal loop's SNDR on the same record beside its own.
+     - Model, sndr bench: 76.44, 77.43 and 75.49 dB at tt, ss_cold and ff_hot, set by the
+       op-amp's noise of C1; 81.8 to 82.9 dB with the noise off. The numpy SNDR module's tests
+       (make unit) pass.
+     - pending (sndr, on C1's noise)
 
 Block benches
 -------------

@@ -107,7 +107,7 @@ def spectrum_plot(runs):
     axis.set_ylim(-180, 10)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS per bin")
-    axis.set_title(f"Model output spectrum at tt, -3 dBFS, {bits.size} points")
+    axis.set_title(f"Model at tt, 1 kHz at -3 dBFS, {bits.size} points")
     axis.grid(alpha=0.3, which="both")
     save(figure, "model-spectrum.png")
 
