@@ -239,7 +239,8 @@ block on its schematic, run with ``signoff sim signoff/cumbra.toml BENCH --corne
        first cut's switches). With an ideal op-amp the bench reads 0.96 uV at ff_hot, so the rest
        is the op-amp's. In the running loop at reltol = 1e-4 the first integrator's per-cycle
        error has its harmonics at -104 to -109 dBc (design notes, tone entry), and make tone
-       reads TONE_SUMMARY.
+       reads 81.67, 76.30 and 81.03 dB on 4096 points, inside the ideal loop's own
+       range of 74.8 to 85.7 dB.
      - pending: linearity at ff_hot
    * - C9
      - wake's int1_dev_mv of 0.29 was refused as lacking a unit prefix.

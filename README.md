@@ -159,33 +159,35 @@ grows at the hot crossings, as at ff_hot.
 ### Transistor tone
 
 `make tone` runs the whole modulator on transistors, the first op-amp extracted, with a 1 kHz
-tone at -3 dBFS through 1 kohm, and reads 8192 decisions after dv with a Blackman window, DC and
-its lobe excluded. Transistor noise is absent from a transient run, so its figures show
-distortion and the loop's own shaping, not the circuit's noise floor. An 8192-point record
-scatters by about +-0.8 dB, so the SNDR is a trend, and the harmonics are the figures to read.
+tone at -3 dBFS through 1 kohm, and reads 4096 decisions after dv with a Hann window, DC and its
+lobe excluded. It runs at reltol = 1e-4, because at 1e-3 the simulator's own error on the sampled
+input capped the SNDR near 74 dB (doc/design-notes.md, the tone entry). Transistor noise is absent
+from a transient run, so its figures show distortion and the loop's own shaping, not the
+circuit's noise floor. Beside each corner's figures, benches/tone.py prints the ideal loop's
+difference equations on the same input and record, and the range that the ideal loop spans over
+40 fixed-seed draws of small offsets (1 mV at the input, 2 mV at the comparator) and start states.
 
-The run of this version took 99 minutes for the three corners side by side (`make tone`,
-extracted op-amp, bootstrapped switches):
+The run of this version took 103 minutes for the three corners side by side (`make tone`,
+extracted op-amp, bootstrapped switches), with other runs on four more cores:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | tone level (dBFS) | -2.99 | -2.99 | -2.99 |
-| SNDR in 4 kHz (dB) | **73.8** | **67.7** | **66.3** |
-| H2 (dBc) | -82.8 | -71.2 | -72.3 |
-| H3 (dBc) | -79.3 | -76.8 | -72.7 |
-| H4 (dBc) | -79.8 | -80.2 | -72.3 |
-| H5 (dBc) | -81.6 | -77.3 | -72.3 |
+| SNDR in 4 kHz (dB) | 81.67 | 76.30 | 81.03 |
+| H2 (dBc) | -95.1 | -88.7 | -94.7 |
+| H3 (dBc) | -84.4 | -78.9 | -84.7 |
+| H4 (dBc) | -90.0 | -79.6 | -80.9 |
+| H5 (dBc) | -85.9 | -78.9 | -77.7 |
+| ideal loop, same record: SNDR (dB), H3 (dBc) | 79.99, -83.8 | 79.97, -83.8 | 80.05, -84.0 |
+| ideal loop over 40 draws: SNDR (dB) | 74.8 to 85.5 | 74.8 to 85.7 | 75.0 to 85.5 |
+| ideal loop over 40 draws: worst H3 (dBc) | -77.1 | -77.1 | -77.3 |
 
-This is a failure, and worse than the first cut, whose switches and op-amp (schematic,
-doc/design_review.rst, C8) gave 78.1, 81.2 and 66.8 dB at tt, ss_cold and ff_hot on the same
-record, against 82.8 dB for the ideal loop. The harmonics up to the fifth sit at about -72 dBc at
-ff_hot, and ss_cold lost 13.5 dB, while the lin bench, which measures each cycle's charge at DC
-input levels, reads at most 29 uV (about -80 dBc against this tone). The distortion therefore comes
-from something lin does not exercise: a moving input, the loop's own states, or the comparator
-and references. Leads not yet checked are the charge that the bootstrapped input switch draws from
-vin through the 1 kohm source while the input moves, the fixed capacitor that returns the
-top-plate boost charge (it is corner-dependent, see the crossings), and the second integrator's
-vcm-well switches as x1 swings.
+Every corner lies inside the range of the ideal loop itself, so a record of 4096 decisions shows
+no distortion of the circuit's own. ss_cold sits 3.7 dB below the ideal loop on the same record,
+with H3 at -78.9 dBc, which the ideal loop reaches with offsets of a few millivolts. Runs of 1024
+decisions with x1 and the summing node saved put the first integrator's per-cycle error at -104
+to -109 dBc for the harmonics at the three corners. The model's noise-free SNDR on 65536 decisions
+is 81.8 to 82.9 dB (sndr bench), so the model leaves out nothing that this run can resolve.
 
 ### Layout
 
@@ -426,12 +428,12 @@ More targets run what CI leaves out, or one part of it:
 
 | target | what it runs | time on 8 cores |
 |---|---|---|
-| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 4096 decisions at reltol 1e-4, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | TONE_TIME |
+| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 4096 decisions at reltol 1e-4, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | about 105 minutes |
 | `make crossings` | each block's shortest bench at the five crossings above, in build/crossings | about 20 minutes |
 | `make gds` | the op-amp's layout into build/gds/opamp.gds | seconds |
 | `make flow` | the sequencer through OpenROAD-flow-scripts, its four figures | about a minute |
 | `make logic` | the sequencer's bench around the model and its reset test in Icarus | seconds |
-| `make datasheet` | the benches behind the datasheet's plots, then doc/plots.py | DATASHEET_TIME |
+| `make datasheet` | integ, opamp_loop, wake and sndr at the three corners, then doc/plots.py, which draws the datasheet's plots and the op-amp's layout picture (needs matplotlib from PyPI) | about 10 minutes |
 
 While designing, you can run one bench at one corner with
 `signoff sim signoff/cumbra.toml BENCH --corner tt --samples 0`. Benches that probe device

@@ -57,7 +57,7 @@ ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 | SNDR in 4 kHz | 1 kHz, -6 dBFS | 74.6 | 75.6 | 74.1 | | model, sndr bench |
 | SNDR in 4 kHz | 1 kHz, -40 dBFS | 40.9 | 41.6 | 40.0 | | model, sndr bench |
 | peak SNDR | over -1 to -40 dBFS | 76.4 at -3 | 77.4 at -3 | 75.8 at -4 | | model, sndr bench |
-| SNDR, noise-free transistors | 1 kHz, -3 dBFS, 4096 points | TONE_TT | TONE_SS | TONE_FF | | extracted, make tone |
+| SNDR, noise-free transistors | 1 kHz, -3 dBFS, 4096 points | 81.7 | 76.3 | 81.0 | | extracted, make tone |
 | model against transistors | 128-bit means at -0.6, +0.1, +0.5 FS | 1.56 | 1.56 | 1.56 | at most 2 % FS | model and extracted, agree bench |
 | bitstream mean error | 128 bits at -0.6, +0.1, +0.5 FS | 2.19 | 2.19 | 2.19 | at most 3 % FS | extracted, mod bench |
 | active supply current | converting | 30.1 | | | at most 60 uA | extracted, mod bench |
@@ -73,6 +73,26 @@ Bold figures miss their limit. The model's SNDR rests on the first op-amp's nois
 that noise below about 7 uV, which the op-amp's input stage does not reach within its 12 uA.
 The transistor tone is noise-free, since ngspice's devices are silent in a transient, so it shows
 the circuit's distortion and the loop's own shaping against the ideal loop on the same record.
+
+The model and the transistors compare as follows at -3 dBFS. The transistor tone has 4096 points
+with a Hann window (make tone), and the model 65536 points with a Blackman-Harris window and its
+noise off (sndr bench, sndr_quiet_db), so the SNDR figures differ by the scatter of a short record
+rather than by a mechanism. The ideal loop over 4096 points spans 74.8 to 85.7 dB with millivolt
+offsets.
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| SNDR, transistors, noise-free (dB) | 81.7 | 76.3 | 81.0 | extracted, make tone |
+| SNDR, model, noise off (dB) | 81.8 | 81.9 | 82.9 | model, sndr bench |
+| difference, transistors less model (dB) | -0.1 | -5.6 | -1.9 | |
+| H3, transistors (dBc) | -84.4 | -78.9 | -84.7 | extracted, make tone |
+| H3, model with noise (dBc) | -84.4 | -83.7 | -84.4 | model, sndr bench |
+| difference (dB) | 0.0 | +4.8 | -0.3 | |
+
+The largest difference, at ss_cold, lies within the range of the ideal loop itself on 4096
+points. What the model leaves out (the second op-amp's noise, charge injection, the input
+switch's charge from the source, the references' settling, and the op-amp's slow internal nodes)
+does not show above that scatter.
 
 ![Model output spectrum](model-spectrum.png)
 

@@ -344,7 +344,9 @@ in the first integrator. vin itself wandered by about 0.6 mV within a phase (rel
 per-cycle error to -104, -104 and -109 dBc at tt, ss_cold and ff_hot, and the integrator's offset
 from 3.3 to 0.3 mV at tt. A white 0.6 mV error puts about 38 uV in band, which caps SNDR near 74 dB,
 so the tone had measured the simulator. The tone bench now runs at reltol=1e-4 over 4096 decisions,
-with a Hann window, and prints the ideal loop's SNDR on the same record beside its own. The mod bench
+with a Hann window, and prints the ideal loop's SNDR on the same record beside its own. It then
+read 81.67, 76.30 and 81.03 dB at tt, ss_cold and ff_hot, inside the 74.8 to 85.7 dB that the
+ideal loop itself spans over 40 draws of millivolt offsets and start states. The mod bench
 keeps reltol=1e-3, because it only averages 128 decisions. The lin bench at reltol=1e-6 read the same
 29.8 uV at ff_hot as at 1e-5, so its figure is the circuit's.
 
