@@ -400,7 +400,8 @@ OpenROAD-flow-scripts, whose flow folder FLOW_HOME names (/opt/orfs/flow when it
 sign-off also needs Magic and netgen, and `signoff`, the project's sign-off command, which must be
 on PATH. PDK_ROOT must point at the folder that holds sky130A. The make targets stop with a message
 naming whichever is missing. On Debian, NumPy comes from the python3-numpy package, and the klayout
-module from PyPI when no KLayout is installed.
+module from PyPI when no KLayout is installed. `make datasheet` also needs matplotlib (PyPI), which
+CI does not use.
 
 To run the main job, the whole modulator at the typical corner (mod, wake and pd, printing their
 figures), type:
