@@ -253,20 +253,18 @@ integrators, and the bench counts 2 failures on it.
 ### Run times
 
 The last CI run, `.ci/run` on a clean clone with an empty HOME on an otherwise idle machine of
-8 cores, took 783 s (13.1 minutes) and ended green, with SIGNOFF OPEN for signoff/cumbra.toml and
-SIGNOFF PASS for signoff/opamp.toml. The run before it took 1489 s while the transistor tone ran
-on three more cores. In that loaded run the
-whole-circuit mod bench took about 18 minutes a corner, wake about 4, lin 2.7 and integ 2, and
-cmp_margin about 2 minutes a mismatch sample.
+8 cores, took 1217 s (20.3 minutes) and ended green, with SIGNOFF OPEN for signoff/cumbra.toml (33
+of 36 rows met, the three others in signoff/pending, and 3 of 3 planted faults caught) and SIGNOFF
+PASS for signoff/opamp.toml. The spec group took 1111 s and the faults 93 s. In that run the
+whole-circuit benches took about 9.6 minutes a corner for mod and 9.5 for agree, wake 2.3, sndr 2
+and cmp_margin about 1.7 minutes a mismatch sample.
 
-One extracted mod corner takes 9 min 24 s at tt with no other load than the tone (`signoff sim
-signoff/cumbra.toml mod --corner tt --samples 0`), so mod misses the aim of 5 minutes a bench and
-corner. The first cut's mod took about 255 s. The bootstrapped switches, eighteen of them in mod's
-three modulators, and the extracted op-amp's wiring capacitors multiply the time points.
-
-The sndr bench takes about 1.7 minutes a corner on two cores of a machine shared with three other
-ngspice runs (`signoff sim`, see Model below), and its planted fault reruns integ's step row at
-each corner. CI has not been run with them yet.
+mod and agree each simulate three whole modulators on transistors for 137 us, so they miss the
+aim of 5 minutes a bench and corner. mod alone at tt takes 7 min 58 s with the tone alongside
+(`signoff sim signoff/cumbra.toml mod --corner tt --samples 0`), after its steps were allowed to
+grow to 50 ns where nothing switches (9 min 24 s before; the first cut's mod took about 255 s). The
+solver needs about 5.4 Newton iterations a time point, and the evaluation of the devices takes
+three quarters of the time. The gear method and looser node tolerances gave nothing.
 
 Figures that miss are listed with their reasons in signoff/pending. The findings of both design
 reviews, with their runs, are in doc/design_review.rst, and the failures met on the way in
