@@ -107,14 +107,16 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
      - rst_int falls with dv, rst_cmp one cycle later, so the first bit fed back is a known 0.
      - mod counts the 128 bits from that bit on, and dout's 128 bits after dv give the same count
        (26 of 128 at -0.6 FS, tt). Row function: 1.56, 0.63 and 1.56 % FS at tt, ss_cold and ff_hot.
-     - met; the logic bench that checks it on the model is later
+     - met; the logic bench (logic/sequencer_tb.sv) checks the same order around the model, 0
+       failures, and catches the planted early release of rst_cmp
    * - R10
      - The sequencer had no power-on reset, so a supply ramp with en high leaves it unknown.
      - unsafe state
      - rst_n clears the sequencer as en low does.
      - Verilator starts every flop at zero, so the whole-circuit decks cannot show it. The Icarus
-       reset test from X (row logic_reset) is not built yet.
-     - later
+       reset test (logic/sequencer_reset_tb.sv, row logic_reset) leaves every flop unknown and
+       applies rst_n with en and q unknown: 0 unknown outputs after it.
+     - met
    * - R11
      - Whole-circuit runs dominate CI.
      - CI time
@@ -126,8 +128,9 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
        258 s a corner, wake 54 to 57 s, integ 44 to 45 s, and the whole of .ci/run 369 s. An earlier run,
        with mod 10 us longer, took 307 to 317 s a corner.
      - met for the first cut; with the extracted op-amp and the bootstrapped switches mod takes
-       9 min 24 s at tt on an otherwise quiet machine, over the 5 minutes a bench and corner may
-       take, and the whole of .ci/run 1489 s (README, "Run times")
+       8 to 10 minutes a corner, over the 5 minutes a bench and corner may take, and so does the
+       agree bench. The whole of .ci/run took 1217 s on an idle machine of 8 cores with the model's
+       benches in it (README, "Run times")
    * - I4-1
      - Power-down current drawn from vcm through the switch wells, and from the references and
        the input, is not metered, and a resting phase 2 or a grounded op-amp output would draw it.
