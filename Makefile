@@ -74,6 +74,7 @@ flow:
 DATASHEET_BENCHES := integ opamp_loop wake sndr
 
 datasheet: tools cosim gds
+	rm -rf $(BUILD)/datasheet
 	signoff sim signoff/cumbra.toml $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out $(BUILD)/datasheet \
 		|| echo "datasheet: some rows miss (signoff/pending); the plots read whatever ran"
 	python3 doc/plots.py $(BUILD)/datasheet

@@ -63,16 +63,8 @@ def main():
     for name, value, digits in report:
         print(f"{name} = {value:.{digits}f}")
 
-    # compile the model in the run folder with this corner's parameters
-    with open(os.path.join(folder, "model_params.svh"), "w") as out:
-        settings = [f".{name}({value:.9e})" for name, value in parameters.items()] + [f".SEED({seed})"]
-        out.write("`define MODEL_PARAMETERS \\\n    " + ", \\\n    ".join(settings) + "\n")
-    binary = os.path.join(folder, "model.vvp")
-    build = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary]
-                           + [os.path.join(ROOT, path) for path in bench.MODEL_SOURCES],
-                           cwd=folder, capture_output=True, text=True)
-    if build.returncode != 0:
-        raise bench.BenchError(f"iverilog failed: {build.stderr.strip()[:400]}")
+    # compile the model with this corner's parameters
+    binary = bench.compile_model(folder, parameters, seed)
 
     # Run the model from the same reset, with its noise off, since a transient leaves the
     # transistors silent.

@@ -308,6 +308,22 @@ def derive(logs, folder, temperature, vcm, vrefp, vrefn):
     return parameters, report
 
 
+def compile_model(folder, parameters, seed):
+    """Write the parameters as an include and compile the model in the run folder."""
+    with open(os.path.join(folder, "model_params.svh"), "w") as out:
+        settings = [f".{name}({value:.9e})" for name, value in parameters.items()] + [f".SEED({seed})"]
+        out.write("`define MODEL_PARAMETERS \\\n    " + ", \\\n    ".join(settings) + "\n")
+
+    # compile in the run folder, so that the include can only be this corner's
+    binary = os.path.join(folder, "model.vvp")
+    build = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary]
+                           + [os.path.join(ROOT, path) for path in MODEL_SOURCES],
+                           cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed: {build.stderr.strip()[:400]}")
+    return binary
+
+
 def main():
     folder = setting("SIGNOFF_DIR")
     header = setting("SIGNOFF_HEADER")
@@ -325,18 +341,8 @@ def main():
     parameters, report = derive(logs, folder, temperature, vcm, vrefp, vrefn)
     for name, value, digits in report:
         print(f"{name} = {value:.{digits}f}")
-    with open(os.path.join(folder, "model_params.svh"), "w") as out:
-        settings = [f".{name}({value:.9e})" for name, value in parameters.items()] + [f".SEED({seed})"]
-        out.write("`define MODEL_PARAMETERS \\\n    " + ", \\\n    ".join(settings) + "\n")
-
-    # compile the model in the run folder, so that its include can only be this corner's
     print("sndr: compiling the model", flush=True)
-    binary = os.path.join(folder, "model.vvp")
-    build = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary]
-                           + [os.path.join(ROOT, path) for path in MODEL_SOURCES],
-                           cwd=folder, capture_output=True, text=True)
-    if build.returncode != 0:
-        raise BenchError(f"iverilog failed: {build.stderr.strip()[:400]}")
+    binary = compile_model(folder, parameters, seed)
 
     def tone(dbfs, noise_on=True):
         record = os.path.join(folder, f"tone_{'' if noise_on else 'quiet_'}m{abs(dbfs):g}.bits")
