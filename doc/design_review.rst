@@ -129,7 +129,7 @@ signoff/pending with its reason) and *later* (the part that covers it is not bui
        with mod 10 us longer, took 307 to 317 s a corner.
      - met for the first cut; with the extracted op-amp and the bootstrapped switches mod takes
        8 to 10 minutes a corner, over the 5 minutes a bench and corner may take, and so does the
-       agree bench. The whole of .ci/run took 1217 s on an idle machine of 8 cores with the model's
+       agree bench. The whole of .ci/run took 1217 and 1415 s in two runs on an idle machine of 8 cores with the model's
        benches in it (README, "Run times")
    * - I4-1
      - Power-down current drawn from vcm through the switch wells, and from the references and

@@ -253,9 +253,10 @@ integrators, and the bench counts 2 failures on it.
 ### Run times
 
 The last CI run, `.ci/run` on a clean clone with an empty HOME on an otherwise idle machine of
-8 cores, took 1217 s (20.3 minutes) and ended green, with SIGNOFF OPEN for signoff/cumbra.toml (33
+8 cores, took 1415 s (23.6 minutes) and ended green, with SIGNOFF OPEN for signoff/cumbra.toml (33
 of 36 rows met, the three others in signoff/pending, and 3 of 3 planted faults caught) and SIGNOFF
-PASS for signoff/opamp.toml. The spec group took 1111 s and the faults 93 s. In that run the
+PASS for signoff/opamp.toml. The spec group took 1296 s and the faults 102 s. The run before it,
+on the same circuits, took 1217 s. In that earlier run the
 whole-circuit benches took about 9.6 minutes a corner for mod and 9.5 for agree, wake 2.3, sndr 2
 and cmp_margin about 1.7 minutes a mismatch sample.
 
