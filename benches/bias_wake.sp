@@ -12,8 +12,8 @@ xbias ib1 ib2 en vdd 0 bias
 * op-amp input diodes as loads
 vm1 ib1 l1 0
 vm2 ib2 l2 0
-xl1 l1 l1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl2 l2 l2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl1 l1 l1 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xl2 l2 l2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Gear integration, since the trapezoidal rule leaves a point-to-point ringing of several percent
 * in the branch currents that would read as a slow settling.

@@ -14,11 +14,11 @@ Xedge ib1_edge ib2_edge en_edge vdd_edge 0 bias
 
 * load each output with the op-amp's input diode
 Vm_ramp ib1_ramp d_ramp 0
-XMl_ramp d_ramp d_ramp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMl2_ramp ib2_ramp ib2_ramp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl_ramp d_ramp d_ramp 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMl2_ramp ib2_ramp ib2_ramp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 Vm_edge ib1_edge d_edge 0
-XMl_edge d_edge d_edge 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMl2_edge ib2_edge ib2_edge 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl_edge d_edge d_edge 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMl2_edge ib2_edge ib2_edge 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 .save i(vm_ramp) i(vm_edge) v(vdd_ramp)
 
