@@ -14,7 +14,7 @@ Vin vin_src 0 sin({vcm} {amplitude} {tone} 0 0 0)
 Rin vin_src vin 1k
 Xa vin vrefp vrefn vcm clk en rst_int rst_cmp q vdd 0 cumbra
 
-.save v(dv) v(q) v(vdd)
+.save v(dv) v(q) v(vdd) v(xa.x1) v(xa.xint1.inn)
 
 * The node tolerance sets a floor under the spectrum: at reltol=1e-3 vin wanders by about 0.6 mV
 * (reltol x 0.65 V) at each sampling instant, a white error that caps SNDR near 74 dB; at 1e-4 the
@@ -34,6 +34,13 @@ meas tran tdv when v(dv)=$&half rise=1
 let rail = v(vdd)[0]
 let tone_hz = 1000
 print tdv rail cycles tone_hz period
+
+* extremes of the first integrator's output and summing node while converting
+meas tran x1_max_v max v(xa.x1) from=$&tdv to=$&tstop
+meas tran x1_min_v min v(xa.x1) from=$&tdv to=$&tstop
+meas tran inn_max_v max v(xa.xint1.inn) from=$&tdv to=$&tstop
+meas tran inn_min_v min v(xa.xint1.inn) from=$&tdv to=$&tstop
+print x1_max_v x1_min_v inn_max_v inn_min_v
 wrdata tone.dat v(q)
 .endc
 .end
