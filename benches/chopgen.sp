@@ -42,10 +42,13 @@ set num_threads=1
 let period = 976.5625e-9
 tran 0.1n 12u
 
-* state in reset and in the first phase 2 after the release
+* state in reset, in phase 1 and phase 2, and in the first phase 2 after the release
+let mid1_0 = 100e-9 + 4.25*period
 let mid2_0 = 100e-9 + 4.75*period
 let mid2_1 = 100e-9 + 5.75*period
-meas tran c0_reset find v(c0) at=$&mid2_0
+meas tran c0_reset_p1 find v(c0) at=$&mid1_0
+meas tran c0_reset_p2 find v(c0) at=$&mid2_0
+meas tran c1_reset_p2 find v(c1) at=$&mid2_0
 meas tran c0_first find v(c0) at=$&mid2_1
 
 * swaps over the next eight cycles, counted on c1
@@ -71,6 +74,6 @@ meas tran i_off avg i(vdd) from=20n to=90n
 meas tran i_run avg i(vdd) from=$&from8 to=$&to8
 let ioff_na = -i_off*1e9
 let irun_ua = -i_run*1e6
-print c0_reset c0_first first_swap_cycle gap01_ns gap10_ns swap_after_p1_ns ioff_na irun_ua
+print c0_reset_p1 c0_reset_p2 c1_reset_p2 c0_first first_swap_cycle gap01_ns gap10_ns swap_after_p1_ns ioff_na irun_ua
 .endc
 .end

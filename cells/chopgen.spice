@@ -37,13 +37,25 @@ XsNandN2 sn rstb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as
 XsInvP q qb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XsInvN q qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* In reset the straight switches open while p2 is high. Bootstrapped switches boost only on a
+* closing edge, so a chopper held straight from power-down would have no boost when the
+* integrators are released. The pulse gives them one every reset cycle.
+XrpNandP1 rpb rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XrpNandP2 rpb p2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XrpNandN1 rpb rst rpn vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XrpNandN2 rpn p2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XrpInvP rp rpb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XrpInvN rp rpb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Break before make: each state's NOR waits for the other's output to fall, so the summing node
 * is never tied to vcm through two closed chopper switches. The 1 um feedback inverters stretch
 * the gap to a few ns, longer than a bootstrapped switch takes to open.
 Xn0P1 n0_mid q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xn0P2 n0 f1 n0_mid vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn0P2 n0_mid2 f1 n0_mid vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn0P3 n0 rp n0_mid2 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn0N1 n0 q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xn0N2 n0 f1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xn0N3 n0 rp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xn1P1 n1_mid qb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn1P2 n1 f0 n1_mid vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn1N1 n1 qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -76,4 +88,5 @@ Cwc1 c1 vss 10f
 Cwc1b c1b vss 10f
 Cwq q vss 1f
 Cwqb qb vss 1f
+Cwrp rp vss 1f
 .ends
