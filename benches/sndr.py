@@ -1,21 +1,26 @@
 #!/usr/bin/env python3
 # Cumbra model SNDR from block simulations
+import concurrent.futures
 import math
 import os
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import ideal  # noqa: E402
 import sndr  # noqa: E402
 
 FS = 1.024e6
 BAND = 4000.0
 TONE_HZ = 1000.0
-DECISIONS = 65536
+DECISIONS = 2 ** 18
+MODEL_JOBS = 2
+WINDOW = "blackman-harris"
 OSR = FS / (2 * BAND)
 BOLTZMANN = 1.380649e-23
 SETTLED = 1e-3
@@ -84,15 +89,23 @@ def write_deck(name, folder, includes):
 
 
 def start_ngspice(deck, folder):
+    """Start ngspice on a deck. Its messages go to a file of their own, because they are not
+    buffered as its printout is and would otherwise land inside the printed lines."""
     log = open(deck[:-3] + ".log", "w")
-    return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+    messages = open(deck[:-3] + ".messages", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=messages)
+    return process, log, messages
 
 
-def finish_ngspice(process, log):
+def finish_ngspice(process, log, messages):
+    """The printout after the messages, once ngspice has ended without an error."""
     status = process.wait()
-    log.close()
-    with open(log.name) as text:
-        output = text.read()
+    text = []
+    for stream in messages, log:
+        stream.close()
+        with open(stream.name) as saved:
+            text.append(saved.read())
+    output = "\n".join(text)
     name = os.path.basename(log.name)
     errors = [line for line in output.splitlines()
               if re.match(r"^\s*(error|fatal)[\s:]", line, re.I) or "aborted" in line.lower()]
@@ -160,10 +173,13 @@ def slew_and_tau(size, t_half, t_settle):
 
 
 def static_error(path):
-    """Cubic fits of each op-amp's summing-node level against its output, over +-0.4 V."""
-    data = np.loadtxt(path)
+    """Cubic fits of the summing-node level against the output over +-0.4 V: the first op-amp
+    straight and crossed, then the second op-amp."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 12:
+        raise BenchError(f"the gain deck wrote {data.shape[1]} columns, not 12")
     fits = []
-    for column in (1, 5):
+    for column in (1, 5, 9):
         level, error = data[:, column], data[:, column + 2]
         inside = np.abs(level) <= 0.4
         if inside.sum() < 8:
@@ -172,6 +188,105 @@ def static_error(path):
         residual = np.max(np.abs(np.polyval(coefficients[::-1], level[inside]) - error[inside]))
         fits.append((coefficients, residual))
     return fits
+
+
+LISTING = re.compile(r"^(inoise|onoise)_total(\S*)\s*=\s*([-+0-9.eE]+)$")
+
+
+def noise_listing(log, name):
+    """One integrated listing of the noise deck: its frequency range, input and output totals, and
+    each device's output noise split into flicker and thermal parts (every part but 1overf).
+
+    ngspice names a MOSFET's parts NAME.id, NAME.1overf and so on, and a resistor's NAME_thermal and
+    NAME_1overf, beside the device's own total NAME.
+    """
+    lines = log.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == ["listing", name]]
+    if len(starts) != 1:
+        raise BenchError(f"the noise deck printed {len(starts)} listings '{name}', not one")
+    words = lines[starts[0]].split()
+    try:
+        low, high = float(words[2]), float(words[3])
+    except (IndexError, ValueError):
+        raise BenchError(f"the noise deck's listing line is garbled: {lines[starts[0]]!r}") from None
+
+    # read every line up to the end of the listing
+    totals, output = {}, {}
+    for line in lines[starts[0] + 1:]:
+        line = line.strip()
+        if line == "listing end":
+            break
+        if not line:
+            continue
+        match = LISTING.match(line)
+        if not match:
+            raise BenchError(f"the noise listing '{name}' holds a line it cannot read: {line[:80]!r}")
+        side, key, value = match.group(1), match.group(2), float(match.group(3))
+        if not math.isfinite(value):
+            raise BenchError(f"the noise listing '{name}' holds {line[:80]!r}")
+        if not key:
+            totals[side] = value
+        elif side == "onoise":
+            output[key] = value
+    else:
+        raise BenchError(f"the noise listing '{name}' has no end")
+    if set(totals) != {"inoise", "onoise"} or totals["onoise"] <= 0 or not output:
+        raise BenchError(f"the noise listing '{name}' lacks its totals or its devices")
+
+    # split each device into its parts
+    devices, split = {}, set()
+    for key, value in output.items():
+        for separator in ".", "_":
+            parent, _, part = key.rpartition(separator)
+            if parent in output:
+                devices.setdefault(parent, {})[part] = value
+                split.add(key)
+                break
+    loose = [key for key in output if key not in devices and key not in split and output[key] > 0]
+    if loose:
+        raise BenchError(f"the noise listing '{name}' names {loose[0]} without its flicker and thermal parts")
+    flicker, thermal, table = 0.0, 0.0, []
+    for device, parts in devices.items():
+        if abs(sum(value ** 2 for value in parts.values()) - output[device] ** 2) > 1e-3 * output[device] ** 2:
+            raise BenchError(f"the parts of {device} in the noise listing '{name}' do not add up to it")
+        device_flicker = parts.get("1overf", 0.0) ** 2
+        device_thermal = sum(value ** 2 for part, value in parts.items() if part != "1overf")
+        flicker += device_flicker
+        thermal += device_thermal
+        table.append((device, device_flicker, device_thermal))
+    if abs(flicker + thermal - totals["onoise"] ** 2) > 0.01 * totals["onoise"] ** 2:
+        raise BenchError(f"the devices of the noise listing '{name}' do not add up to its total")
+    return {"low": low, "high": high, "gain": totals["onoise"] / totals["inoise"],
+            "flicker": flicker, "thermal": thermal, "devices": table}
+
+
+def chopped_noise(log, beta, output_uv):
+    """The first op-amp's chopped noise in uV, referred to its input: the thermal parts in band, the
+    flicker density near f_s/2 over the band's width, the output noise sampled at the end of phase 2
+    and folded into the band, and their total."""
+    band = noise_listing(log, "band")
+    chop = noise_listing(log, "chop")
+    thermal = math.sqrt(band["thermal"]) / band["gain"] * 1e6
+    flicker = math.sqrt(chop["flicker"] * (band["high"] - band["low"]) / (chop["high"] - chop["low"])) \
+        / chop["gain"] * 1e6
+    sampled = output_uv * beta / math.sqrt(OSR)
+    return thermal, flicker, sampled, math.sqrt(thermal ** 2 + flicker ** 2 + sampled ** 2)
+
+
+def noise_contributors(log, count=6):
+    """The first op-amp's largest noise sources, referred to its input, for the log."""
+    band = noise_listing(log, "band")
+    chop = noise_listing(log, "chop")
+    chopped = {device: flicker for device, flicker, _ in chop["devices"]}
+    scale = (band["high"] - band["low"]) / (chop["high"] - chop["low"])
+    lines = []
+    for device, flicker, thermal in sorted(band["devices"], key=lambda row: -(row[1] + row[2]))[:count]:
+        words = device.strip("._").split(".")
+        name = ".".join(words[1:-1] if words[-1].startswith("msky130") else words[1:])
+        lines.append(f"noise of {name}: thermal {math.sqrt(thermal) / band['gain'] * 1e6:.2f} uV, "
+                     f"flicker {math.sqrt(flicker) / band['gain'] * 1e6:.2f} uV in band and "
+                     f"{math.sqrt(chopped.get(device, 0.0) * scale) / chop['gain'] * 1e6:.2f} uV chopped")
+    return lines
 
 
 def steps(log):
@@ -184,7 +299,7 @@ def steps(log):
             if len(numbers) != 5 or not all(math.isfinite(number) for number in numbers):
                 raise BenchError(f"the steps deck printed a garbled line: {line.strip()!r}")
             found[(match.group(1), int(match.group(2)))] = numbers
-    expected = [(node, cycle) for node in ("x1", "x2") for cycle in (5, 7)]
+    expected = [(node, cycle) for node in ("x1", "x2") for cycle in (5, 7, 9)]
     missing = [f"{node} in cycle {cycle}" for node, cycle in expected if (node, cycle) not in found]
     if missing:
         raise BenchError(f"the steps deck printed no step for {', '.join(missing)}")
@@ -219,18 +334,17 @@ def derive(logs, folder, temperature, vcm, vrefp, vrefn):
     """Model parameters from the logs, and the figures behind them in the order they are printed."""
     # read the capacitors, feedback factors and the first op-amp's noise
     noise = figures(logs["noise"], ["cs1_pf", "ci1_pf", "cs2a_pf", "cs2b_pf", "ci2_pf", "beta1", "beta2",
-                                    "ib1_ua", "vn_inband_uv", "vn_out_uv"])
+                                    "ib1_ua", "vn_out_uv"])
     if noise["ib1_ua"] < 0.2:
         raise BenchError(f"the bias block settled at {noise['ib1_ua']:.3g} uA, its off state")
     cs1, ci1, cs2a, cs2b, ci2 = (noise[name] * 1e-12 for name in ("cs1_pf", "ci1_pf", "cs2a_pf", "cs2b_pf", "ci2_pf"))
     cp1 = max(ci1 / noise["beta1"] - ci1 - cs1, 0.0)
     cp2 = max(ci2 / noise["beta2"] - ci2 - cs2a - cs2b, 0.0)
-    vn_sampled = noise["vn_out_uv"] * noise["beta1"] / math.sqrt(OSR)
-    vn_total = math.hypot(noise["vn_inband_uv"], vn_sampled)
+    vn_thermal, vn_flicker, vn_sampled, vn_total = chopped_noise(logs["noise"], noise["beta1"], noise["vn_out_uv"])
     kt = BOLTZMANN * (temperature + 273.15)
 
     # fit each op-amp's static error
-    (error1, residual1), (error2, residual2) = static_error(os.path.join(folder, "gain.dat"))
+    (error1, residual1), (crossed1, residual1c), (error2, residual2) = static_error(os.path.join(folder, "gain.dat"))
 
     # take the comparator offset as the middle of its two trip points
     trips = dict(re.findall(r"^trip\s+(\S+)\s+(\S+)\s*$", logs["offset"], re.M))
@@ -244,22 +358,30 @@ def derive(logs, folder, temperature, vcm, vrefp, vrefn):
     found = steps(logs["steps"])
     edges = {}
     for node in ("x1", "x2"):
-        for edge, cycle, sign in (("rise", 5, 1), ("fall", 7, -1)):
+        for edge, cycle, sign in (("rise", 7, 1), ("fall", 9, -1)):
             start, size, t_half, t_settle, available = found[(node, cycle)]
             if sign * size <= 10 * SETTLED or t_half <= 0 or t_settle <= t_half:
                 raise BenchError(f"the {edge} of {node} in cycle {cycle} is not a step: {found[(node, cycle)]}")
             slew, tau = slew_and_tau(abs(size), t_half * 1e-9, t_settle * 1e-9)
             edges[(node, edge)] = (slew, tau, abs(size), t_settle, available * 1e-9)
     window = min(values[4] for values in edges.values())
+
+    # The first integrator's level after the release is read where the second straight phase 2
+    # starts, because the chopper's switches have no boost until each state has run once, and the
+    # two cycles before it add no charge.
+    x1_release = found[("x1", 7)][0]
+
     bias_tau = max((wake["ib_settle_ns"] - wake["ib_band_ns"]) / math.log(5), 1e-3) * 1e-9
 
     parameters = {
         "CS1": cs1, "CI1": ci1, "CP1": cp1,
         "ERROR1_0": error1[0], "ERROR1_1": error1[1], "ERROR1_2": error1[2], "ERROR1_3": error1[3],
+        "ERROR1_CROSSED_0": crossed1[0], "ERROR1_CROSSED_1": crossed1[1],
+        "ERROR1_CROSSED_2": crossed1[2], "ERROR1_CROSSED_3": crossed1[3],
         "SLEW1_RISE": edges[("x1", "rise")][0], "SLEW1_FALL": edges[("x1", "fall")][0],
         "TAU1_RISE": edges[("x1", "rise")][1], "TAU1_FALL": edges[("x1", "fall")][1],
-        "X1_POWER_DOWN": wake["x1_pd_v"], "X1_RESET": wake["x1_reset_v"], "X1_RELEASE": found[("x1", 5)][0],
-        # in-band flicker and sampled thermal noise as one white draw a cycle of the same in-band power
+        "X1_POWER_DOWN": wake["x1_pd_v"], "X1_RESET": wake["x1_reset_v"], "X1_RELEASE": x1_release,
+        # the chopped estimate as one white draw a cycle of the same in-band power
         "OPAMP1_NOISE": vn_total * 1e-6 * math.sqrt(OSR),
         "CS2A": cs2a, "CS2B": cs2b, "CI2": ci2, "CP2": cp2,
         "ERROR2_0": error2[0], "ERROR2_1": error2[1], "ERROR2_2": error2[2], "ERROR2_3": error2[3],
@@ -279,14 +401,18 @@ def derive(logs, folder, temperature, vcm, vrefp, vrefn):
         ("cp2_pf", cp2 * 1e12, 4),
         ("a1", cs1 / ci1, 5), ("a2", cs2a / ci2, 5), ("b2", cs2b / ci2, 5),
     ]
-    for index, (error, residual) in ((1, (error1, residual1)), (2, (error2, residual2))):
+    for name, (error, residual) in (("1", (error1, residual1)), ("1_crossed", (crossed1, residual1c)),
+                                    ("2", (error2, residual2))):
         report += [
-            (f"gain{index}_db", 20 * math.log10(1 / abs(error[1])), 2),
-            (f"offset{index}_uv", error[0] * 1e6, 2),
-            (f"bow{index}_uv", error[2] * 0.4 ** 2 * 1e6, 3),
-            (f"cubic{index}_uv", error[3] * 0.4 ** 3 * 1e6, 3),
-            (f"fit{index}_uv", residual * 1e6, 3),
+            (f"gain{name}_db", 20 * math.log10(1 / abs(error[1])), 2),
+            (f"bow{name}_uv", error[2] * 0.4 ** 2 * 1e6, 3),
+            (f"cubic{name}_uv", error[3] * 0.4 ** 3 * 1e6, 3),
+            (f"fit{name}_uv", residual * 1e6, 3),
         ]
+    report += [
+        ("offset1_straight_uv", error1[0] * 1e6, 2), ("offset1_crossed_uv", crossed1[0] * 1e6, 2),
+        ("offset1_residual_uv", (error1[0] + crossed1[0]) / 2 * 1e6, 2), ("offset2_uv", error2[0] * 1e6, 2),
+    ]
     for (node, edge), (slew, tau, size, settle, _) in edges.items():
         report += [
             (f"step{node[1]}_{edge}_v", size, 4),
@@ -295,13 +421,15 @@ def derive(logs, folder, temperature, vcm, vrefp, vrefn):
             (f"tau{node[1]}_{edge}_ns", tau * 1e9, 2),
         ]
     report += [
+        ("step1_first_v", found[("x1", 5)][1], 4), ("settle1_first_ns", found[("x1", 5)][3], 1),
         ("settle_window_ns", window * 1e9, 1),
-        ("vn_inband_uv", noise["vn_inband_uv"], 2), ("vn_sampled_uv", vn_sampled, 2),
+        ("vn_thermal_uv", vn_thermal, 2), ("vn_flicker_uv", vn_flicker, 2), ("vn_sampled_uv", vn_sampled, 2),
         ("vn_total_uv", vn_total, 2), ("ktc_uv", math.sqrt(2 * kt / (cs1 * OSR)) * 1e6, 2),
         ("cmp_offset_mv", offset * 1e3, 2),
         ("x1_pd_mv", wake["x1_pd_v"] * 1e3, 1), ("x2_pd_mv", wake["x2_pd_v"] * 1e3, 1),
         ("x1_reset_mv", wake["x1_reset_v"] * 1e3, 2), ("x2_reset_mv", wake["x2_reset_v"] * 1e3, 2),
-        ("x1_release_mv", found[("x1", 5)][0] * 1e3, 2), ("x2_release_mv", found[("x2", 5)][0] * 1e3, 2),
+        ("x1_first_mv", found[("x1", 5)][0] * 1e3, 2),
+        ("x1_release_mv", x1_release * 1e3, 2), ("x2_release_mv", found[("x2", 5)][0] * 1e3, 2),
         ("ib_final_ua", wake["ib_final_ua"], 3), ("ib_band_ns", wake["ib_band_ns"], 1),
         ("ib_tau_ns", bias_tau * 1e9, 1),
     ]
@@ -336,15 +464,18 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
 
     # simulate the blocks, then print the parameters and keep them for Icarus
+    began = time.monotonic()
     print(f"sndr: block simulations at {corner}", flush=True)
     logs = simulate(folder, header, netlist)
     parameters, report = derive(logs, folder, temperature, vcm, vrefp, vrefn)
     for name, value, digits in report:
         print(f"{name} = {value:.{digits}f}")
+    for line in noise_contributors(logs["noise"]):
+        print(f"sndr: {line}")
     print("sndr: compiling the model", flush=True)
     binary = compile_model(folder, parameters, seed)
 
-    def tone(dbfs, noise_on=True):
+    def tone(dbfs, noise_on):
         record = os.path.join(folder, f"tone_{'' if noise_on else 'quiet_'}m{abs(dbfs):g}.bits")
         amplitude = (vrefp - vcm) * 10 ** (dbfs / 20)
         run = subprocess.run(["vvp", "-n", binary, f"+amplitude={amplitude:.9e}", f"+tone={TONE_HZ:g}",
@@ -356,18 +487,33 @@ def main():
         if values["decisions"] != DECISIONS:
             raise BenchError(f"the model run at {dbfs} dBFS wrote {values['decisions']:g} decisions")
         bits, fs = sndr.read_bits(record)
-        return sndr.analyse(bits, fs, BAND, tone_hz=TONE_HZ, window_name="blackman-harris"), values
+        return sndr.analyse(bits, fs, BAND, tone_hz=TONE_HZ, window_name=WINDOW), values
 
-    # sweep the amplitude, then run -3 dBFS once more with every noise source off
-    print(f"sndr: {len(SWEEP_DBFS) + 1} model runs of {DECISIONS} decisions", flush=True)
+    # sweep the amplitude and run -3 dBFS once more with every noise source off, two runs at a time
+    runs = [(dbfs, True) for dbfs in SWEEP_DBFS] + [(-3, False)]
+    print(f"sndr: {len(runs)} model runs of {DECISIONS} decisions, {MODEL_JOBS} at a time", flush=True)
     sweep = {}
-    for dbfs in SWEEP_DBFS:
-        sweep[dbfs], values = tone(dbfs)
-        print(f"sndr_m{abs(dbfs):g}_db = {sweep[dbfs]['sndr_db']:.2f}")
-        if dbfs == -3:
-            wake = values
-    quiet, _ = tone(-3, noise_on=False)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MODEL_JOBS) as pool:
+        started = {run: pool.submit(tone, *run) for run in runs}
+        try:
+            for dbfs, noise_on in runs:
+                result, values = started[(dbfs, noise_on)].result()
+                if not noise_on:
+                    quiet = result
+                    continue
+                sweep[dbfs] = result
+                print(f"sndr_m{abs(dbfs):g}_db = {result['sndr_db']:.2f}", flush=True)
+                if dbfs == -3:
+                    wake = values
+        finally:
+            for future in started.values():
+                future.cancel()
     peak_dbfs, peak_db = sndr.peak_sndr([(dbfs, result["sndr_db"]) for dbfs, result in sweep.items()])
+
+    # the ideal loop's own scatter on a record of the same length, tone and window
+    print(f"sndr: the ideal loop over {ideal.RUNS} draws", flush=True)
+    scatter = ideal.tone_scatter((vrefp - vcm) * 10 ** (-3 / 20), DECISIONS, FS, BAND, TONE_HZ, WINDOW)
+    spread = ideal.spread(scatter[:, 0])
 
     main_result = sweep[-3]
     print(f"t_valid_us = {wake['t_valid_us']:.3f}")
@@ -379,7 +525,11 @@ def main():
     print(f"sndr_quiet_db = {quiet['sndr_db']:.2f}")
     print(f"sndr_peak_db = {peak_db:.2f}")
     print(f"sndr_peak_dbfs = {peak_dbfs:g}")
+    for name in ("low", "p10", "mean", "high"):
+        print(f"sndr_ideal_{name}_db = {spread[name]:.2f}")
+    print(f"sndr_ideal_h3_high_dbc = {scatter[:, 1].max():.2f}")
     print(f"sndr_db = {main_result['sndr_db']:.2f}")
+    print(f"sndr: done in {time.monotonic() - began:.0f} s", flush=True)
     return 0
 
 

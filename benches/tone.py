@@ -8,6 +8,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import ideal  # noqa: E402
 import sndr  # noqa: E402
 
 FS = 1.024e6
@@ -16,32 +17,6 @@ AMPLITUDE = 0.4 * 0.70795
 # a Hann window, since a 4096-point record puts the 1 kHz tone at bin 4, inside a Blackman
 # window's reach of both DC and the second harmonic
 WINDOW = "hann"
-
-
-SCATTER_RUNS = 40
-
-
-def ideal_bits(u, offset=0.0, threshold=0.0, x1=0.0, x2=0.0):
-    """The loop's difference equations for the same input, relative to vcm and +-0.4 V."""
-    bits = np.empty(u.size, dtype=int)
-    for n, un in enumerate(u):
-        # the first decision is the forced -1, as in the circuit
-        v = 0.4 if n > 0 and x2 >= threshold else -0.4
-        bits[n] = 1 if v > 0 else 0
-        x1, x2 = x1 + 0.25 * (un + offset - v), x2 + 0.5 * x1 - 0.25 * v
-    return bits
-
-
-def ideal_scatter(u, tone_hz):
-    """SNDR and third harmonic of the ideal loop with small fixed-seed offsets and start states."""
-    rng = np.random.default_rng(1)
-    results = []
-    for _ in range(SCATTER_RUNS):
-        bits = ideal_bits(u, offset=rng.normal(0, 1e-3), threshold=rng.normal(0, 2e-3),
-                          x1=rng.normal(0, 0.01), x2=rng.normal(0, 0.01))
-        result = sndr.analyse(2.0 * bits - 1.0, FS, BAND, tone_hz=tone_hz, window_name=WINDOW)
-        results.append((result["sndr_db"], result["harmonics_dbc"].get(3, -300.0)))
-    return np.array(results)
 
 
 def figures(log):
@@ -87,7 +62,7 @@ def main():
     u = AMPLITUDE * np.sin(2 * np.pi * values["tone_hz"] * (instants - 0.5 * period))
     try:
         result = sndr.analyse(2.0 * bits - 1.0, FS, BAND, tone_hz=values["tone_hz"], window_name=WINDOW)
-        ideal = sndr.analyse(2.0 * ideal_bits(u) - 1.0, FS, BAND, tone_hz=values["tone_hz"], window_name=WINDOW)
+        ideal_run = sndr.analyse(2.0 * ideal.ideal_bits(u) - 1.0, FS, BAND, tone_hz=values["tone_hz"], window_name=WINDOW)
     except sndr.RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -96,12 +71,12 @@ def main():
     print(f"sndr_db = {result['sndr_db']:.2f}")
     for order, level in result["harmonics_dbc"].items():
         print(f"h{order}_dbc = {level:.2f}")
-    print(f"ideal_sndr_db = {ideal['sndr_db']:.2f}")
-    for order, level in ideal["harmonics_dbc"].items():
+    print(f"ideal_sndr_db = {ideal_run['sndr_db']:.2f}")
+    for order, level in ideal_run["harmonics_dbc"].items():
         print(f"ideal_h{order}_dbc = {level:.2f}")
 
     # how far the ideal loop itself scatters on a record of this length
-    scatter = ideal_scatter(u, values["tone_hz"])
+    scatter = ideal.scatter(u, FS, BAND, values["tone_hz"], WINDOW)
     print(f"ideal_sndr_low_db = {scatter[:, 0].min():.2f}")
     print(f"ideal_sndr_high_db = {scatter[:, 0].max():.2f}")
     print(f"ideal_h3_high_dbc = {scatter[:, 1].max():.2f}")

@@ -10,6 +10,10 @@ module cumbra_model #(
     parameter real ERROR1_1 = -1.0e-4,
     parameter real ERROR1_2 = 0.0,
     parameter real ERROR1_3 = 0.0,
+    parameter real ERROR1_CROSSED_0 = 0.0,
+    parameter real ERROR1_CROSSED_1 = -1.0e-4,
+    parameter real ERROR1_CROSSED_2 = 0.0,
+    parameter real ERROR1_CROSSED_3 = 0.0,
     parameter real SLEW1_RISE = 10.0e6,
     parameter real SLEW1_FALL = 10.0e6,
     parameter real TAU1_RISE = 20.0e-9,
@@ -91,6 +95,8 @@ module cumbra_model #(
     integrator #(
         .CS_SIGNAL(CS1), .CS_DAC(0.0), .SHARED(1'b1), .CI(CI1), .CP(CP1),
         .ERROR_0(ERROR1_0), .ERROR_1(ERROR1_1), .ERROR_2(ERROR1_2), .ERROR_3(ERROR1_3),
+        .CHOPPED(1'b1), .ERROR_CROSSED_0(ERROR1_CROSSED_0), .ERROR_CROSSED_1(ERROR1_CROSSED_1),
+        .ERROR_CROSSED_2(ERROR1_CROSSED_2), .ERROR_CROSSED_3(ERROR1_CROSSED_3),
         .V_HIGH(V_HIGH), .V_LOW(V_LOW),
         .SLEW_RISE(SLEW1_RISE), .SLEW_FALL(SLEW1_FALL), .TAU_RISE(TAU1_RISE), .TAU_FALL(TAU1_FALL),
         .T_SETTLE(T_SETTLE), .T_PERIOD(T_PERIOD),
@@ -104,6 +110,7 @@ module cumbra_model #(
     integrator #(
         .CS_SIGNAL(CS2A), .CS_DAC(CS2B), .SHARED(1'b0), .CI(CI2), .CP(CP2),
         .ERROR_0(ERROR2_0), .ERROR_1(ERROR2_1), .ERROR_2(ERROR2_2), .ERROR_3(ERROR2_3),
+        .CHOPPED(1'b0),
         .V_HIGH(V_HIGH), .V_LOW(V_LOW),
         .SLEW_RISE(SLEW2_RISE), .SLEW_FALL(SLEW2_FALL), .TAU_RISE(TAU2_RISE), .TAU_FALL(TAU2_FALL),
         .T_SETTLE(T_SETTLE), .T_PERIOD(T_PERIOD),

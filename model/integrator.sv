@@ -11,6 +11,11 @@ module integrator #(
     parameter real ERROR_1 = -1.0e-4,
     parameter real ERROR_2 = 0.0,
     parameter real ERROR_3 = 0.0,
+    parameter bit CHOPPED = 1'b0,
+    parameter real ERROR_CROSSED_0 = 0.0,
+    parameter real ERROR_CROSSED_1 = -1.0e-4,
+    parameter real ERROR_CROSSED_2 = 0.0,
+    parameter real ERROR_CROSSED_3 = 0.0,
     parameter real V_HIGH = 0.4,
     parameter real V_LOW = -0.4,
     parameter real SLEW_RISE = 10.0e6,
@@ -40,12 +45,14 @@ module integrator #(
     localparam real C_ISLAND = CI + CP + CS_TOTAL;
 
     real x, x_old, x_target, w, v, v_dac, bottom, bias, step, error, charge;
-    logic resetting;
+    logic resetting, crossed;
     logic [63:0] signal_held;
     integer seed;
 
-    // summing node against vcm at output level x, from the op-amp's static error
-    function automatic real summing_node(input real level);
+    // summing node against vcm at output level x, from the op-amp's static error in its chop state
+    function automatic real summing_node(input real level, input logic in_crossed);
+        if (in_crossed)
+            return ERROR_CROSSED_0 + level * (ERROR_CROSSED_1 + level * (ERROR_CROSSED_2 + level * ERROR_CROSSED_3));
         return ERROR_0 + level * (ERROR_1 + level * (ERROR_2 + level * ERROR_3));
     endfunction
 
@@ -70,6 +77,7 @@ module integrator #(
         seed = SEED;
         x = X_POWER_DOWN;
         resetting = 1'b1;
+        crossed = 1'b0;
         out_bits = $realtobits(x);
     end
 
@@ -82,6 +90,7 @@ module integrator #(
         if (!en) begin
             x = X_POWER_DOWN;
             resetting = 1'b1;
+            crossed = 1'b0;
         end else if (rst) begin
             // follow the op-amp towards its reset level, as fast as its bias allows
             if (bias > 0.0) begin
@@ -90,13 +99,14 @@ module integrator #(
                                            (step > 0 ? TAU_RISE : TAU_FALL) / bias, T_PERIOD);
             end
             resetting = 1'b1;
+            crossed = 1'b0;
         end else if (bias > 0.0) begin
             // the reset switch's release moves the output before the first phase 2
             if (resetting) x = x + X_RELEASE - X_RESET;
             resetting = 1'b0;
 
-            // Add kT/C and op-amp noise to the sampled levels. The op-amp's flicker is drawn white,
-            // with the power that .noise gives it from 20 Hz to 4 kHz, not shaped as 1/f.
+            // Add kT/C and op-amp noise to the sampled levels. The op-amp's draw is white with its
+            // in-band power, since chopping leaves its flicker near f_s/2.
             w = $bitstoreal(signal_held);
             v = q ? V_HIGH : V_LOW;
             v_dac = v;
@@ -108,16 +118,24 @@ module integrator #(
 
             // charge on the summing node's island, solved for the output with the op-amp's static error
             x_old = x;
-            charge = CI * x_old - (CI + CP) * summing_node(x_old) + CS_SIGNAL * (w - bottom)
+            charge = CI * x_old - (CI + CP) * summing_node(x_old, crossed) + CS_SIGNAL * (w - bottom)
                      - (SHARED ? 0.0 : CS_DAC * v_dac);
             x_target = x_old;
-            repeat (4) x_target = (charge + C_ISLAND * summing_node(x_target)) / CI;
+            repeat (4) x_target = (charge + C_ISLAND * summing_node(x_target, crossed)) / CI;
 
             // slewing and settling in phase 2; phase 1 recovers all but the sampling capacitors' share
             step = x_target - x_old;
             error = settle_error(step, (step > 0 ? SLEW_RISE : SLEW_FALL) * bias,
                                  (step > 0 ? TAU_RISE : TAU_FALL) / bias, T_SETTLE);
             x = x_target - error * CS_TOTAL / C_ISLAND;
+
+            // Swap the chopper as p1 rises. The island keeps its charge, so the output moves by the
+            // change of the summing node's level, and phase 1 settles that small step.
+            if (CHOPPED) begin
+                charge = CI * x - (CI + CP) * summing_node(x, crossed);
+                crossed = !crossed;
+                repeat (4) x = (charge + (CI + CP) * summing_node(x, crossed)) / CI;
+            end
         end
         out_bits <= $realtobits(x);
     end

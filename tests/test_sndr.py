@@ -1,4 +1,5 @@
 # SNDR measurement tests
+import importlib.util
 import os
 import sys
 import tempfile
@@ -9,6 +10,11 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import sndr  # noqa: E402
+
+# the sndr bench, for its reading of the noise deck
+_spec = importlib.util.spec_from_file_location("sndr_bench", os.path.join(HERE, "..", "benches", "sndr.py"))
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 FS = 1.024e6
 BAND = 4000.0
@@ -136,6 +142,46 @@ class BadInput(unittest.TestCase):
     def test_command_fails(self):
         self.assertEqual(sndr.main([self.case("bits_garbled.txt")]), 2)
         self.assertEqual(sndr.main([self.case("bits_truncated.txt")]), 2)
+
+
+class NoiseListing(unittest.TestCase):
+
+    def listing(self, name):
+        with open(os.path.join(HERE, "cases", name)) as log:
+            return log.read()
+
+    def test_parts(self):
+        # output parts: the MOSFET's flicker 3 uV and thermal 4 uV, the resistor's thermal 12 uV
+        band = bench.noise_listing(self.listing("noise_listing.txt"), "band")
+        self.assertEqual((band["low"], band["high"]), (20.0, 4000.0))
+        self.assertAlmostEqual(band["flicker"] * 1e12, 9.0, places=6)
+        self.assertAlmostEqual(band["thermal"] * 1e12, 160.0, places=6)
+        self.assertAlmostEqual(band["gain"], 2.0, places=9)
+        self.assertEqual(len(band["devices"]), 2)
+
+    def test_chopped_estimate(self):
+        # thermal sqrt(160)/2, flicker 2 uV near f_s/2 over 3980 of 4000 Hz halved, 100 uV x 0.8 / sqrt(128)
+        thermal, flicker, sampled, total = bench.chopped_noise(self.listing("noise_listing.txt"), 0.8, 100.0)
+        self.assertAlmostEqual(thermal, 6.32456, places=4)
+        self.assertAlmostEqual(flicker, 0.99750, places=4)
+        self.assertAlmostEqual(sampled, 7.07107, places=4)
+        self.assertAlmostEqual(total, 9.53913, places=4)
+
+    def test_garbled(self):
+        with self.assertRaisesRegex(bench.BenchError, "cannot read"):
+            bench.noise_listing(self.listing("noise_listing_garbled.txt"), "band")
+
+    def test_parts_that_do_not_add_up(self):
+        with self.assertRaisesRegex(bench.BenchError, "do not add up"):
+            bench.noise_listing(self.listing("noise_listing_parts.txt"), "band")
+
+    def test_unended(self):
+        with self.assertRaisesRegex(bench.BenchError, "has no end"):
+            bench.noise_listing(self.listing("noise_listing_unended.txt"), "chop")
+
+    def test_missing(self):
+        with self.assertRaisesRegex(bench.BenchError, "0 listings 'band'"):
+            bench.noise_listing("ib1_ua = 1.0\n", "band")
 
 
 if __name__ == "__main__":

@@ -21,16 +21,25 @@ xcs2b ncs2b 0 cs2b_array
 vci2 nci2 0 dc 0 ac 1
 xci2 nci2 0 ci2_array
 
-* first integrator in phase 2, noise input in series with inp
+* First integrator in phase 2, noise input in series with inp. The op-amp is held straight
+* (c0), with the input chopper's switches left out, because .noise sees one state and the two
+* states differ only by mismatch.
+vc0 c0s 0 {vdd}
+rc0 c0s c0 1k noisy=0
+rc1b c0s c1b 1k noisy=0
+vc1 c1s 0 0
+rc1 c1s c1 1k noisy=0
+rc0b c1s c0b 1k noisy=0
 vnin inp1 vcm dc 0 ac 1
-x1 inp1 inn1 out1 ib1_amp pd vdd 0 opamp
+x1 inp1 inn1 out1 ib1_amp pd c0 c0b c1 c1b vdd 0 opamp
 xi1 inn1 out1 ci1_array
 xs1 inn1 bot1 cs1_array
 rsw1 bot1 vcm 1.5k noisy=0
 xl1 outs1 vcm cs2a_array
 rl1 out1 outs1 1k noisy=0
-cw1 out1 0 20f
-cwi1 inn1 0 10f
+* wire loads of the summing node and output, with the chopper's on the summing node
+cw1 out1 0 30f
+cwi1 inn1 0 20f
 rdc1 out1 inn1 1e12 noisy=0
 
 * second integrator in phase 2, for its feedback factor
@@ -64,10 +73,16 @@ op
 let ib1_ua = abs(i(vib1))*1e6
 print ib1_ua
 
-* flicker and white noise in the signal band, referred to inp
-noise v(out1) vnin dec 50 20 4k
-let vn_inband_uv = 1e6*inoise_total
-print vn_inband_uv
+* Every device's thermal and flicker parts in the signal band, then its flicker near f_s/2,
+* where chopping puts it. Each listing is the integrated plot of a run with one point a summary.
+noise v(out1) vnin dec 50 20 4k 1
+echo "listing band 20 4000"
+print all
+echo "listing end"
+noise v(out1) vnin lin 5 510k 514k 1
+echo "listing chop 510000 514000"
+print all
+echo "listing end"
 
 * output noise sampled at the end of phase 2
 noise v(out1) vnin dec 20 1k 1g

@@ -1,4 +1,4 @@
-Cumbra integrators from power-down, then two steps each
+Cumbra integrators from power-down, then their steps
 .param tclk=976.5625n
 
 * supplies, common mode and references through their source impedances
@@ -39,12 +39,14 @@ Rprobe ib_probe 0 1meg
 Cprobe ib_probe 0 2f
 Xclk clk en p1 p1b p1d p1db p2 p2b p2d p2db pc vdd 0 clkgen
 
-* Set early in phase 1: cycle 5 takes x1 up by 0.2 V and x2 up by 0.1 V, cycle 6 brings x1
-* back, and cycle 7 takes x1 down by 0.2 V and x2 down by 0.1 V.
-Vin vin_src 0 pwl(0 {vcm} {100n+5.1*tclk} {vcm} {100n+5.1*tclk+2n} {vrefp}
-+ {100n+6.1*tclk} {vrefp} {100n+6.1*tclk+2n} {vrefn})
+* Set early in phase 1. Cycles 5 and 6 take x1 up and back by 0.1 V, one in each chop state.
+* Cycle 7 then takes x1 up by 0.2 V and x2 up by 0.1 V, cycle 8 brings x1 back, and cycle 9
+* takes x1 down by 0.2 V and x2 down by 0.1 V, both of them straight.
+Vin vin_src 0 pwl(0 {vcm} {100n+7.1*tclk} {vcm} {100n+7.1*tclk+2n} {vrefp}
++ {100n+8.1*tclk} {vrefp} {100n+8.1*tclk+2n} {vrefn})
 Rin vin_src vin 1k
-Vq q_src 0 pwl(0 0 {100n+6.2*tclk} 0 {100n+6.2*tclk+2n} {vdd})
+Vq q_src 0 pwl(0 0 {100n+6.2*tclk} 0 {100n+6.2*tclk+2n} {vdd}
++ {100n+7.2*tclk} {vdd} {100n+7.2*tclk+2n} 0 {100n+8.2*tclk} 0 {100n+8.2*tclk+2n} {vdd})
 Rq q_src q 1k
 
 Xint1 vin vcm vrefp vrefn q x1 p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib1_amp pd vdd 0 integrator1
@@ -57,15 +59,16 @@ Cwx2 x2 0 15f
 .control
 set num_threads=1
 let period = 976.5625e-9
-tran 0.2n 7.95u
+tran 0.2n 9.91u
 
 let half = v(vdd)[0]/2
 meas tran t_en when v(en)=$&half rise=1
 
-* power-down and reset levels against vcm
+* Power-down and reset levels against vcm. The reset level is read in phase 1 of the last reset
+* cycle, because the chop clock opens the straight chopper switches in each reset phase 2.
 meas tran vcm_level avg v(vcm) from=4u to=4.5u
-let reset_from = 100e-9 + 4.5*period
-let reset_to = 100e-9 + 5*period - 5e-9
+let reset_from = 100e-9 + 4.05*period
+let reset_to = 100e-9 + 4.45*period
 meas tran x1_pd_abs find v(x1) at=$&t_en
 meas tran x2_pd_abs find v(x2) at=$&t_en
 meas tran x1_reset_abs avg v(x1) from=$&reset_from to=$&reset_to
@@ -92,7 +95,7 @@ print x1_pd_v x2_pd_v x1_reset_v x2_reset_v ib_final_ua ib_band_ns ib_settle_ns 
 
 * Each step starts as p2d connects the reference and is read up to p2's fall, which opens the top
 * plate. The final level is the mean over the last 20 ns before it.
-foreach cycle 5 7
+foreach cycle 5 7 9
   let from = 100e-9 + ($cycle + 0.3)*period
   let t0 = -1
   let t_end = -1
