@@ -54,7 +54,7 @@ def main():
     try:
         print(f"agree: block simulations at {corner}", flush=True)
         logs = bench.simulate(folder, header, netlist)
-        parameters, report = bench.derive(logs, folder, temperature, vcm, vrefp, vrefn)
+        parameters, report = bench.derive(logs, folder, netlist, temperature, vcm, vrefp, vrefn)
         print("agree: waiting for the transistors", flush=True)
         transistors = bench.figures(bench.finish_ngspice(*running), ["tdv", "ones_a", "ones_b", "ones_c"])
     finally:

@@ -260,17 +260,50 @@ def noise_listing(log, name):
             "flicker": flicker, "thermal": thermal, "devices": table}
 
 
-def chopped_noise(log, beta, output_uv):
+def chopped_devices(path):
+    """Instance names inside the first op-amp whose noise the chopper moves: the input pair and the
+    mirror loads, found by their gates on inp, inn and gl, so that the drawn op-amp's renumbered
+    devices are found as well as the schematic's."""
+    names, inside = set(), False
+    with open(path) as netlist:
+        for line in netlist:
+            words = line.lower().split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".subckt":
+                inside = len(words) > 1 and words[1] == "opamp"
+            elif words[0] == ".ends":
+                inside = False
+            elif inside and words[0].startswith("x") and len(words) > 5 and "fet_01v8" in words[5] \
+                    and words[2] in ("inp", "inn", "gl"):
+                names.add(words[0])
+    if len(names) < 4:
+        raise BenchError(f"{path} holds {len(names)} devices of the op-amp with their gates on inp, inn "
+                         "or gl, where the pair and the loads are at least four")
+    return names
+
+
+def chopped_noise(log, beta, output_uv, chopped):
     """The first op-amp's chopped noise in uV, referred to its input: the thermal parts in band, the
-    flicker density near f_s/2 over the band's width, the output noise sampled at the end of phase 2
-    and folded into the band, and their total."""
+    flicker in band of the devices outside the chopper with that of the pair and loads taken at
+    f_s/2 over the band's width, the output noise sampled at the end of phase 2 and folded into the
+    band, and their total."""
     band = noise_listing(log, "band")
     chop = noise_listing(log, "chop")
+    scale = (band["high"] - band["low"]) / (chop["high"] - chop["low"])
+    moved = {device: flicker for device, flicker, _ in chop["devices"]}
+    in_band = sum(flicker for device, flicker, _ in band["devices"] if op_amp_device(device) not in chopped)
+    at_chop = sum(flicker for device, flicker in moved.items() if op_amp_device(device) in chopped)
     thermal = math.sqrt(band["thermal"]) / band["gain"] * 1e6
-    flicker = math.sqrt(chop["flicker"] * (band["high"] - band["low"]) / (chop["high"] - chop["low"])) \
-        / chop["gain"] * 1e6
+    flicker = math.sqrt(in_band / band["gain"] ** 2 + at_chop * scale / chop["gain"] ** 2) * 1e6
     sampled = output_uv * beta / math.sqrt(OSR)
     return thermal, flicker, sampled, math.sqrt(thermal ** 2 + flicker ** 2 + sampled ** 2)
+
+
+def op_amp_device(device):
+    """The instance inside the noise deck's first op-amp (x1) that a listed device belongs to."""
+    words = device.strip("._").split(".")
+    return words[2] if len(words) > 3 and words[1] == "x1" else None
 
 
 def noise_contributors(log, count=6):
@@ -330,7 +363,7 @@ def simulate(folder, header, netlist):
     return logs
 
 
-def derive(logs, folder, temperature, vcm, vrefp, vrefn):
+def derive(logs, folder, netlist, temperature, vcm, vrefp, vrefn):
     """Model parameters from the logs, and the figures behind them in the order they are printed."""
     # read the capacitors, feedback factors and the first op-amp's noise
     noise = figures(logs["noise"], ["cs1_pf", "ci1_pf", "cs2a_pf", "cs2b_pf", "ci2_pf", "beta1", "beta2",
@@ -340,7 +373,8 @@ def derive(logs, folder, temperature, vcm, vrefp, vrefn):
     cs1, ci1, cs2a, cs2b, ci2 = (noise[name] * 1e-12 for name in ("cs1_pf", "ci1_pf", "cs2a_pf", "cs2b_pf", "ci2_pf"))
     cp1 = max(ci1 / noise["beta1"] - ci1 - cs1, 0.0)
     cp2 = max(ci2 / noise["beta2"] - ci2 - cs2a - cs2b, 0.0)
-    vn_thermal, vn_flicker, vn_sampled, vn_total = chopped_noise(logs["noise"], noise["beta1"], noise["vn_out_uv"])
+    vn_thermal, vn_flicker, vn_sampled, vn_total = chopped_noise(logs["noise"], noise["beta1"], noise["vn_out_uv"],
+                                                               chopped_devices(netlist))
     kt = BOLTZMANN * (temperature + 273.15)
 
     # fit each op-amp's static error
@@ -467,7 +501,7 @@ def main():
     began = time.monotonic()
     print(f"sndr: block simulations at {corner}", flush=True)
     logs = simulate(folder, header, netlist)
-    parameters, report = derive(logs, folder, temperature, vcm, vrefp, vrefn)
+    parameters, report = derive(logs, folder, netlist, temperature, vcm, vrefp, vrefn)
     for name, value, digits in report:
         print(f"{name} = {value:.{digits}f}")
     for line in noise_contributors(logs["noise"]):

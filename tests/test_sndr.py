@@ -161,11 +161,31 @@ class NoiseListing(unittest.TestCase):
 
     def test_chopped_estimate(self):
         # thermal sqrt(160)/2, flicker 2 uV near f_s/2 over 3980 of 4000 Hz halved, 100 uV x 0.8 / sqrt(128)
-        thermal, flicker, sampled, total = bench.chopped_noise(self.listing("noise_listing.txt"), 0.8, 100.0)
+        thermal, flicker, sampled, total = bench.chopped_noise(self.listing("noise_listing.txt"), 0.8, 100.0,
+                                                               {"xm1"})
         self.assertAlmostEqual(thermal, 6.32456, places=4)
         self.assertAlmostEqual(flicker, 0.99750, places=4)
         self.assertAlmostEqual(sampled, 7.07107, places=4)
         self.assertAlmostEqual(total, 9.53913, places=4)
+
+    def test_unchopped_flicker_stays_in_band(self):
+        # the same MOSFET outside the chopper keeps its 3 uV of output flicker in band, halved
+        thermal, flicker, sampled, total = bench.chopped_noise(self.listing("noise_listing.txt"), 0.8, 100.0,
+                                                               set())
+        self.assertAlmostEqual(flicker, 1.5, places=6)
+        self.assertAlmostEqual(total, 9.60469, places=4)
+
+    def test_chopped_devices(self):
+        self.assertEqual(bench.chopped_devices(os.path.join(HERE, "cases", "opamp_netlist.spice")),
+                         {"xm1", "xm2", "xmla", "xmlb"})
+        self.assertEqual(bench.chopped_devices(os.path.join(HERE, "cases", "opamp_netlist_extracted.spice")),
+                         {"x4", "x6", "x9", "x11"})
+
+    def test_chopped_devices_missing(self):
+        with self.assertRaisesRegex(bench.BenchError, "at least four"):
+            bench.chopped_devices(os.path.join(HERE, "cases", "bits_header.txt"))
+        with self.assertRaises(OSError):
+            bench.chopped_devices(os.path.join(HERE, "cases", "no_such_netlist.spice"))
 
     def test_garbled(self):
         with self.assertRaisesRegex(bench.BenchError, "cannot read"):
