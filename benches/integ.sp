@@ -12,7 +12,11 @@ Rcm vcm_src vcm 50
 Cvcm vcm 0 100p
 
 * master clock with 1 ns edges, first rising edge at 100 ns
-Vclock clk_src 0 pulse(0 {vdd} 100n 1n 1n {tclk/2-1n} {tclk})
+* Start high for 50 ns, so that the operating point falls in phase 1 with the input chopper
+* straight. In reset with p2 high the chop clock opens both sides, which leaves the op-amp's
+* inputs and its detector node without a DC path and the operating point undefined.
+Vclock clk_pre 0 pulse(0 {vdd} 100n 1n 1n {tclk/2-1n} {tclk})
+Vclock_start clk_src clk_pre pwl(0 {vdd} 50n {vdd} 51n 0)
 Rclock clk_src clk 50
 Venable en_src 0 {vdd}
 Renable en_src en 1k
@@ -59,7 +63,7 @@ Crefn vrefn 0 100p
 Xint2 x1 vcm vrefp vrefn 0 x2 p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib2 pd vdd 0 integrator2
 Cwx1 x1 0 15f
 
-.save v(x1) v(p2) v(p2d) v(p1) i(vamp)
+.save v(x1) v(p2) v(p2d) v(p1) i(vamp) v(xcore.inn)
 
 .control
 set num_threads=1
@@ -114,6 +118,16 @@ let settle_fall_ns = (vecmax(outside_fall*time) - t0_fall)*1e9
 let step_rise_v = v_final_rise - v_start_rise
 let step_fall_v = v_final_fall - v_start_fall
 print step_rise_v step_fall_v slew_rise_vus slew_fall_vus settle_rise_ns settle_fall_ns iq_ua
+
+* output and summing-node extremes over each step's phase 2, the kick beyond the rails included
+meas tran x1_max_rise_v max v(x1) from=$&t0_rise to=$&p2_end_rise
+meas tran x1_min_rise_v min v(x1) from=$&t0_rise to=$&p2_end_rise
+meas tran inn_max_rise_v max v(xcore.inn) from=$&t0_rise to=$&p2_end_rise
+meas tran inn_min_rise_v min v(xcore.inn) from=$&t0_rise to=$&p2_end_rise
+meas tran x1_max_fall_v max v(x1) from=$&t0_fall to=$&p2_end_fall
+meas tran x1_min_fall_v min v(x1) from=$&t0_fall to=$&p2_end_fall
+meas tran inn_max_fall_v max v(xcore.inn) from=$&t0_fall to=$&p2_end_fall
+meas tran inn_min_fall_v min v(xcore.inn) from=$&t0_fall to=$&p2_end_fall
 
 * waveform for the datasheet's step plot
 wrdata integ.dat v(x1) v(p2d)

@@ -16,7 +16,11 @@ Rrefn vrefn_src vrefn 50
 Crefn vrefn 0 100p
 
 * master clock with 1 ns edges, first rising edge at 100 ns
-Vclock clk_src 0 pulse(0 {vdd} 100n 1n 1n {tclk/2-1n} {tclk})
+* Start high for 50 ns, so that the operating point falls in phase 1 with the input chopper
+* straight. In reset with p2 high the chop clock opens both sides, which leaves the op-amp's
+* inputs and its detector node without a DC path and the operating point undefined.
+Vclock clk_pre 0 pulse(0 {vdd} 100n 1n 1n {tclk/2-1n} {tclk})
+Vclock_start clk_src clk_pre pwl(0 {vdd} 50n {vdd} 51n 0)
 Rclock clk_src clk 50
 Venable en_src 0 {vdd}
 Renable en_src en 1k
@@ -68,14 +72,15 @@ set num_threads=1
 let period = 976.5625e-9
 tran 2n 20.1u
 
-* Ci1's charge as x1 against the summing node, held in phase 1 and averaged from 0.35 to
-* 0.45 of the cycle, before and after each measured cycle. x1 alone also carries the
-* op-amp's input error, which moves with its output level and drifts as its internal nodes
-* settle, without any charge moving.
+* Ci1's charge as x1 against the summing node, held in phase 1 and averaged from 0.38 to
+* 0.44 of the cycle, before and after each measured cycle. The window ends before the next reset,
+* which rises at 0.45, and starts late, because the chop swap at the start of phase 1 settles to
+* 0.1 mV only 255 to 323 ns after it. x1 alone also carries the op-amp's input error, which moves
+* with its output level and drifts as its internal nodes settle, without any charge moving.
 let k = 2
 while k < 21
-  let from = 100e-9 + k*period + 0.35*period
-  let to = 100e-9 + k*period + 0.45*period
+  let from = 100e-9 + k*period + 0.38*period
+  let to = 100e-9 + k*period + 0.44*period
   meas tran x1_$&k avg v(x1) from=$&from to=$&to
   meas tran inn_$&k avg v(xint1.inn) from=$&from to=$&to
   let k = k + 1

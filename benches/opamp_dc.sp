@@ -5,8 +5,16 @@
 * bench supply for the bias mirrors
 vbench vbench 0 {vdd}
 
-* bias current as the bias block measured it, 1.00, 0.74 and 1.32 uA at 27, -40 and 85 C
-bref pref 0 I = 1e-6*(0.881083 + 0.0040508*temper + 1.3093e-5*temper*temper)
+* straight chop state, held through resistors
+vchophigh chop_high 0 {vdd}
+vchoplow chop_low 0 0
+rc0 chop_high c0 1k
+rc0b chop_low c0b 1k
+rc1 chop_low c1 1k
+rc1b chop_high c1b 1k
+
+* bias current of the flattened bias block, 0.90, 1.00 and 1.10 uA at -40, 27 and 85 C
+bref pref 0 I = 1e-6*(0.9577 + 1.51662e-3*temper + 1.8528e-6*temper*temper)
 xmref pref pref vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * common mode through its source impedance
@@ -19,13 +27,18 @@ vdd0 vdd0 0 {vdd}
 xmb0 ib0m pref vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vib0 ib0m ib0 0
 vpd0 pd0 0 0
-x0 vcm inn0 out0 ib0 pd0 vdd0 0 opamp
+x0 vcm inn0 out0 ib0 pd0 c0 c0b c1 c1b vdd0 0 opamp
 rfb0 out0 inn0 10meg
 xci0a inn0 out0 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 xci0b inn0 out0 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 xci0c inn0 out0 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 xci0d inn0 out0 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+xci0e inn0 out0 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+xci0f inn0 out0 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+xci0g inn0 out0 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+xci0h inn0 out0 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 xcs0 inn0 bot0 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+xcs0b inn0 bot0 sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 rsw0 bot0 vcm 1.5k
 cw0 out0 0 20f
 
@@ -34,7 +47,7 @@ cw0 out0 0 20f
 vddp vddp 0 {vdd}
 xmbp ibp pref vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vpdp pdp 0 0
-xp vcm innp outp ibp pdp vddp 0 opamp
+xp vcm innp outp ibp pdp c0 c0b c1 c1b vddp 0 opamp
 vkp innp 0 {vcm+0.3}
 vsp outp 0 {vcm}
 exp xp.x 0 x0.x 0 1
@@ -42,7 +55,7 @@ exp xp.x 0 x0.x 0 1
 vddn vddn 0 {vdd}
 xmbn ibn pref vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vpdn pdn 0 0
-xn vcm innn outn ibn pdn vddn 0 opamp
+xn vcm innn outn ibn pdn c0 c0b c1 c1b vddn 0 opamp
 vkn innn 0 {vcm-0.3}
 vsn outn 0 {vcm}
 exn xn.x 0 x0.x 0 1
@@ -51,7 +64,7 @@ exn xn.x 0 x0.x 0 1
 vddz vddz 0 {vdd}
 xmbz ibz vbench vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vpdz pdz 0 {vdd}
-xz vcm innz outz ibz pdz vddz 0 opamp
+xz vcm innz outz ibz pdz c0 c0b c1 c1b vddz 0 opamp
 rfbz outz innz 10meg
 cwz outz 0 20f
 

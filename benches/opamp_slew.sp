@@ -10,19 +10,32 @@ rcm vcmsrc vcm 50
 ccm vcm 0 100p
 vpd pd 0 0
 
-* bias current as the bias block measured it, 1.00, 0.74 and 1.32 uA at 27, -40 and 85 C
-bref pref 0 I = 1e-6*(0.881083 + 0.0040508*temper + 1.3093e-5*temper*temper)
+* straight chop state, held through resistors
+vchophigh chop_high 0 {vdd}
+vchoplow chop_low 0 0
+rc0 chop_high c0 1k
+rc0b chop_low c0b 1k
+rc1 chop_low c1 1k
+rc1b chop_high c1b 1k
+
+* bias current of the flattened bias block, 0.90, 1.00 and 1.10 uA at -40, 27 and 85 C
+bref pref 0 I = 1e-6*(0.9577 + 1.51662e-3*temper + 1.8528e-6*temper*temper)
 xmref pref pref vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb1 ib1m pref vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vib ib1m ib1 0
 
 * first integrator in phase 2
-x1 vcm inn out ib1 pd vdd1 0 opamp
+x1 vcm inn out ib1 pd c0 c0b c1 c1b vdd1 0 opamp
 xci1a inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 xci1b inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 xci1c inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 xci1d inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+xci1e inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+xci1f inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+xci1g inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+xci1h inn out sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 xcs1 inn bot sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
+xcs1b inn bot sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25 MF=1
 xcs2a outs vcm sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 rs2a out outs 1k
 cw1 out 0 20f

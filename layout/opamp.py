@@ -24,49 +24,75 @@ def interleave(order, source, devices, dummies=True):
 # of its substrate or well, strips) and may add an order of its tracks; a strip is one
 # diffusion, (finger width, length, pattern), where the pattern lists columns and [gates]
 # from left to right. The passive row holds ("res", width, length, "end end") and
-# ("mim", w, l, "top bottom").
+# ("mim", w, l, "top bottom"), and may add its track order from the bottom, where "-"
+# leaves a track free.
 ROWS = [
+    # pair and follower on one centroid, with a and b on either side of the strip
+    # A free track beside a and b keeps their coupling low. Their capacitance costs phase
+    # margin through the mirror pole and, on the side tied to x, through the nulling resistor.
     ("n", "vss", [
-        (0.42, 0.5, "pdb [pd] vss [pd] ib"),                                 # XMNI XMDB
-        (0.42, 0.5, "gn [pd] vss"),                                          # XMDN
-        (2, 1, "pb [ib] vss"),                                               # XMNP
-        (2, 1, interleave("OOOOOBBBBOOOOOO", "vss", {"O": ("gn", "out"), "B": ("ib", "ib")},
-                          dummies=False)),                                   # XMNO XMNB
-        (4, 0.5, "sf [pdb] vss"),                                            # XMDS
-        (0.42, 8, "ib [pdb] gr1 [pdb] gr2 [pdb] gr3 [pdb] gr4 [pdb] gn"),    # XMR1..5
-    ]),
-    ("n", "vss", [
-        (3, 2, interleave("ABBAABBFFAABBAAB", "s", {"A": ("inn", "a"), "B": ("inp", "x"),
-                                                   "F": ("gc", "d")})),      # XM1 XM2 XMF
+        (3, 2, interleave("FAABBAABBBBAABBAAF", "s", {"A": ("inn", "a"), "B": ("inp", "b"),
+                                                     "F": ("gc", "d")})),    # XM1 XM2 XMF
         (2, 1, "sf [d] s [d] sf [d] s [d] sf"),                              # XMSH
-    ], "a x gc inn / s d vss inp"),
+        (4, 0.5, "sf [pdb] vss"),                                            # XMDS
+    ], "a - s inn pdb / b - gc inp d vss"),
+    # load chopper, nmos then pmos
+    # Each row reads the same after a half turn with a and b, c0 and c1 exchanged, so both
+    # clocks couple alike into a and b. The 0.15 um gates take the outermost tracks.
+    ("n", "vss", [
+        (2, 0.15, "x [c1] a"),                                               # XSX1N
+        (0.42, 0.15, "a [c0] gl [c1] b"),                                    # XSG0N XSG1N
+        (2, 0.15, "b [c0] x"),                                               # XSX0N
+    ], "a x c0 / b gl c1 vss"),
+    ("p", "vdd", [
+        (2, 0.15, "x [c1b] a"),                                              # XSX1P
+        (0.42, 0.15, "a [c0b] gl [c1b] b"),                                  # XSG0P XSG1P
+        (2, 0.15, "b [c0b] x"),                                              # XSX0P
+    ], "a x c0b / b gl c1b vdd"),
+    # loads, output pmos, bias and power-down pmos
     ("p", "vdd", [
         (2, 4, "pb [pb] vdd [pb] d [pb] vdd"),                              # XMPB XMPF
-        (4, 1, interleave("ABBA", "vdd", {"A": ("a", "a"), "B": ("a", "x")})),  # XMLA XMLB
-        (14, 1, "vdd [x] out"),                                              # XMPO
-        (0.42, 0.5, "x [pdb] vdd [pd] pdb"),                                 # XMDX XMPI
-        (0.42, 0.5, "pb [pdb] vdd [pdb] a"),                                 # XMDP XMDA
-    ]),
+        (1, 0.5, interleave("ABBA", "vdd", {"A": ("gl", "a"), "B": ("gl", "b")})),  # XMLA XMLB
+        (1, 0.5, "vdd [x] out [x] vdd [x] out [x] vdd"),                     # XMPO
+        (0.42, 0.5, "a [pdb] vdd [pdb] b"),                                  # XMDA XMDX
+        (0.42, 0.5, "pb [pdb] vdd [pd] pdb"),                                # XMDP XMPI
+    ], "a - pb gl d / b - pdb x vdd out"),
+    # pseudo-resistors
     ("p", "mp", [
         (0.42, 2, "inp [mp] mp [mp] gc"),                                    # XMRP1 XMRP2
     ]),
     ("p", "mn", [
         (0.42, 2, "inn [mn] mn [mn] gc"),                                    # XMRN1 XMRN2
     ]),
+    # output nmos with the bias diode, gate chain and power-down nmos
+    # This row sits under the capacitors to keep the gn and out risers short.
+    ("n", "vss", [
+        (0.42, 0.5, "vss [pd] gn"),                                          # XMDN
+        (2, 1, interleave("OOOOOOOBBOOBBOOOOOOO", "vss", {"O": ("gn", "out"), "B": ("ib", "ib")},
+                          dummies=False)),                                   # XMNO XMNB
+        (0.42, 8, "gn [pdb] gr4 [pdb] gr3 [pdb] gr2 [pdb] gr1 [pdb] ib"),    # XMR5..1
+        (0.42, 0.5, "pdb [pd] vss [pd] ib"),                                 # XMNI XMDB
+        (2, 1, "pb [ib] vss"),                                               # XMNP
+    ], "gn pdb vss / out ib pd pb"),
+    # nulling resistor and capacitors, the inputs on the far side of a free track
     ("passive", None, [
-        ("res", 0.35, 32, "x cz"),                                           # XRZ
         ("mim", 8.5, 8.5, "gc inp"),                                         # XCCP
         ("mim", 8.5, 8.5, "gc inn"),                                         # XCCN
-        ("mim", 14, 14, "gn x"),                                             # XCB
-        ("mim", 19, 19, "cz out"),                                           # XCC
-    ]),
+        ("res", 0.35, 20, "x cz"),                                           # XRZ
+        ("mim", 22, 22, "gn x"),                                             # XCB
+        ("mim", 22, 22, "cz out"),                                           # XCC
+    ], "out cz x gn - inp gc inn"),
 ]
 
-PORTS = "inp inn out ib pd vdd vss".split()
+PORTS = "inp inn out ib pd c0 c0b c1 c1b vdd vss".split()
 
 # Riser order in the spine, left to right. The inputs sit between quiet nets and away
-# from out, x and gn. Nets not listed follow in name order.
-SPINE = "pd pdb pb vss inp gc inn sf d a x gn out".split()
+# from out, x and gn, and out stays clear of gn. a and b flank d, with gl and x outside
+# them over about the same length. Nets not listed follow in name order.
+SPINE = "out pd pdb pb vss inp gc inn gl a d b x gn vdd".split()
+
+# Tracks drawn to the same length in every row, so that the chopped nodes carry the same wiring
+BALANCED = [("a", "b")]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -203,8 +229,8 @@ def row_connections(kind, ring_net, items, x0):
             x += plate + ITEM_GAP
         else:
             width, length, pattern = item
-            if length < 0.4:
-                sys.exit("gates under 0.4 um leave no room for their contacts: " + pattern)
+            if length < 0.15:
+                sys.exit("gates under 0.15 um are below the kit's minimum: " + pattern)
             columns, gates = parse_strip(pattern)
             column_xs, gate_xs = column_centres(x, length, len(gates))
             for net, column_x in zip(columns, column_xs):
@@ -221,7 +247,8 @@ def row_connections(kind, ring_net, items, x0):
 
 def assign_zones(points, order):
     """Give each net of a row a track above or below the diffusion, nearest first. The
-    order "nets above / nets below" places those it names; the others fill in."""
+    order "nets above / nets below" places those it names, where "-" leaves a track free;
+    the others fill in."""
     zones = {"top": [], "bottom": []}
     if order:
         upper, lower = order.split("/")
@@ -234,15 +261,31 @@ def assign_zones(points, order):
     return zones
 
 
-def draw_strip(x, y_diff, item, track_y):
-    """One diffusion with its gates and contact columns, each taken to its net's track."""
+def check_short_gate(pattern, gate, neighbours, track_y, y_track, y_middle):
+    """A gate under 0.4 um leaves no room for li beside its contact, so each column next to
+    it must turn to its track before the gate's own track, or on the other side."""
+    for net in neighbours:
+        if USES[net] < 2:
+            continue
+        column_y = track_y[net]
+        same_side = (column_y > y_middle) == (y_track > y_middle)
+        if same_side and abs(column_y - y_middle) > abs(y_track - y_middle):
+            sys.exit("track of %s lies beyond the short gate %s in %s: order the gate's track "
+                     "outside it" % (net, gate, pattern))
+
+
+def draw_strip(x, y_row, height, item, track_y):
+    """One diffusion, centred in its row, with its gates and contact columns, each taken to
+    its net's track."""
     width, length, pattern = item
     columns, gates = parse_strip(pattern)
     column_xs, gate_xs = column_centres(x, length, len(gates))
+    y_diff = y_row + nm((height - width) / 2) / 1000.0
+    y_middle = y_row + height / 2
     rect("diff", x, y_diff, x + strip_width(length, len(gates)), y_diff + width)
 
     # draw the gates and their contacts on the track
-    for net, gate_x in zip(gates, gate_xs):
+    for index, (net, gate_x) in enumerate(zip(gates, gate_xs)):
         left, right = gate_x - length / 2, gate_x + length / 2
         y_track = track_y[net]
         rect("poly", left, y_diff - 0.15, right, y_diff + width + 0.15)
@@ -250,6 +293,10 @@ def draw_strip(x, y_diff, item, track_y):
             rect("poly", left, y_diff + width, right, y_track + 0.165)
         else:
             rect("poly", left, y_track - 0.165, right, y_diff)
+        if length < 0.4:
+            check_short_gate(pattern, net, columns[index:index + 2], track_y, y_track, y_middle)
+        if length < 0.27:
+            rect("poly", gate_x - 0.135, y_track - 0.165, gate_x + 0.135, y_track + 0.165)
         square("licon", gate_x, y_track, 0.17)
         rect("li", gate_x - 0.085, y_track - 0.175, gate_x + 0.085, y_track + 0.175)
         mcon(gate_x, y_track)
@@ -348,14 +395,16 @@ def draw_transistor_row(y, kind, ring_net, order, points, placed, x_left, x_devi
     y_diff += (len(bottom) - 1) * TRACK_PITCH + TRACK_GAP if bottom else 0.3
     track_y = {}
     for index, net in enumerate(bottom):
-        track_y[net] = y_diff - TRACK_GAP - index * TRACK_PITCH
+        if net != "-":
+            track_y[net] = y_diff - TRACK_GAP - index * TRACK_PITCH
     for index, net in enumerate(upper):
-        track_y[net] = y_diff + height + TRACK_GAP + index * TRACK_PITCH
+        if net != "-":
+            track_y[net] = y_diff + height + TRACK_GAP + index * TRACK_PITCH
     y_top = y_diff + height + TRACK_GAP + RING_WIDTH
     y_top += TRACK_GAP + (len(upper) - 1) * TRACK_PITCH if upper else 0.3
 
     for x, item in placed:
-        draw_strip(x, y_diff, item, track_y)
+        draw_strip(x, y_diff, height, item, track_y)
 
     # cover the diffusions, then ring the row
     implant, ring_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
@@ -373,14 +422,15 @@ def draw_transistor_row(y, kind, ring_net, order, points, placed, x_left, x_devi
     return track_y, x_ring - RING_WIDTH / 2, y_top
 
 
-def draw_passive_row(y, points, placed):
+def draw_passive_row(y, points, placed, order):
     """Tracks under the resistor and capacitors; returns the track heights and the row's top."""
-    nets = []
+    slots = order.split() if order else []
     for net, _, _, _ in points:
-        if net not in nets:
-            nets.append(net)
-    track_y = {net: y + 0.5 + index * TRACK_PITCH for index, net in enumerate(nets)}
-    y_items = y + 0.5 + len(nets) * TRACK_PITCH + 0.6
+        if net not in slots:
+            slots.append(net)
+    track_y = {net: y + 0.5 + index * TRACK_PITCH
+               for index, net in enumerate(slots) if net != "-"}
+    y_items = y + 0.5 + len(slots) * TRACK_PITCH + 0.6
 
     for x, item in placed:
         if item[0] == "res":
@@ -433,16 +483,26 @@ def main():
     for kind, ring_net, items, *order in ROWS:
         points, placed, x_right = row_connections(kind, ring_net, items, x_devices)
         if kind == "passive":
-            track_y, y_top = draw_passive_row(y, points, placed)
+            track_y, y_top = draw_passive_row(y, points, placed, order and order[0])
             ring = None
         else:
             track_y, ring, y_top = draw_transistor_row(y, kind, ring_net, order and order[0],
                                                        points, placed, x_left, x_devices, x_right)
-        print("row %-7s %5.1f to %5.1f um, %d tracks" % (kind, y, y_top, len(track_y)))
+        print("row %-7s %5.1f to %5.1f um, %5.1f um wide, %d tracks"
+              % (kind, y, y_top, x_right - x_left, len(track_y)))
+
+        spans = {}
+        for net in track_y:
+            xs = [x for name, x, _, _ in points if name == net and x is not None] or [ring - 1.0]
+            spans[net] = [min(xs) - 0.2, max(xs) + 0.2]
+        for pair in BALANCED:
+            if all(net in spans for net in pair):
+                common = [min(spans[net][0] for net in pair), max(spans[net][1] for net in pair)]
+                for net in pair:
+                    spans[net] = list(common)
 
         for net, y_track in track_y.items():
-            xs = [x for name, x, _, _ in points if name == net and x is not None] or [ring - 1.0]
-            x1, x2 = min(xs) - 0.2, max(xs) + 0.2
+            x1, x2 = spans[net]
             if net in spine_x:
                 x1 = min(x1, spine_x[net] - 0.16)
                 via1(spine_x[net], y_track)

@@ -129,7 +129,7 @@ module integrator #(
                                  (step > 0 ? TAU_RISE : TAU_FALL) / bias, T_SETTLE);
             x = x_target - error * CS_TOTAL / C_ISLAND;
 
-            // Swap the chopper as p1 rises. The island keeps its charge, so the output moves by the
+            // Swap the chopper as phase 2 ends. The island keeps its charge, so the output moves by the
             // change of the summing node's level, and phase 1 settles that small step.
             if (CHOPPED) begin
                 charge = CI * x - (CI + CP) * summing_node(x, crossed);

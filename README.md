@@ -13,6 +13,16 @@ input pair, and a capacitive CMOS common-mode detector drives the follower's gat
 is not tied to the quiescent current. The second stage is a Miller-compensated push-pull with a
 quasi-floating NMOS gate.
 
+The first op-amp is chopped at half the clock rate. An input chopper (chopper) swaps vcm and the
+summing node between the op-amp's inputs, and a load chopper inside the op-amp swaps which mirror
+device is the diode and which side drives the second stage, so the signal keeps its sign while the
+offset and flicker of the input pair and its loads move to 512 kHz, out of the band. The swap is
+made as each phase 1 begins, while Cs1's top plate sits on vcm. The chop clock (chopgen) is a
+divider cleared by the integrators' reset, so the first phase 2 after the release always runs
+straight, as the model assumes. The first op-amp takes its bias from a current that spreads 1.23
+times from ss_cold to ff_hot (one PTAT unit and one unit of a VGS across poly), close to what its
+weak-inversion pair and the MIM capacitors need, instead of the beta multiplier's 1.78.
+
 Every block is hand-written SPICE on the sky130 devices nfet_01v8, pfet_01v8, cap_mim_m3_1 and
 res_high_po. The first integrator's op-amp is drawn (layout/opamp.py, a KLayout script), and every
 bench simulates its extracted netlist. The second integrator has a smaller op-amp of its own
@@ -22,21 +32,23 @@ through d_cosim and Verilator.
 ## Block diagram
 
 ```
-          vrefp vrefn                              vrefp vrefn
-           [refsw] <- q, p2d                        [refsw] <- q, p2d
-              |                                        |
- vin -[bsw p1d]-+-||Cs1-[bsw]-+-[opamp]- x1 -[bsw p1d]-+-||Cs2a-+-[opamp2]- x2 -[comparator]- q
-                |    vcm      |  ||Ci1 |                |  vcm   |  ||Ci2 |
-                           reset tgates                        reset sw
- [bias] beta multiplier with start-up -> ib1 ib2      clk -[clkgen]-> p1 p1d p2 p2d pc
+          vrefp vrefn                                     vrefp vrefn
+           [refsw] <- q, p2d                               [refsw] <- q, p2d
+              |                                               |
+ vin -[bsw p1d]-+-||Cs1-[bsw]-+-[chopper]=[opamp]- x1 -[bsw p1d]-+-||Cs2a-+-[opamp2]- x2 -[comparator]- q
+                |    vcm      |   vcm  c0 c1  |                  |  vcm   |  ||Ci2 |
+                              +-----||Ci1-----+                           reset sw
+                               reset tgates      [chopgen] <- p1 p2 rst
+ [bias] beta multiplier and VGS unit, start-up -> ib1 ib2      clk -[clkgen]-> p1 p1d p2 p2d pc
  [sequencer] rst_n en clk q -> rst_int rst_cmp dv dout
 ```
 
 Every switch whose terminal leaves the 0.7 to 1.1 V window is a bootstrapped NMOS with its body
-at vss (bsw): the input switch, both top-plate switches of Cs1, and the plate switches of Cs2a
-and Cs2b. Its gate rides one supply above the signal while it is closed, so no junction is
-forward-biased anywhere in the 0.5 to 1.3 V input range. The switches on the second integrator's
-summing node, which moves by about 0.1 V, are NMOS and PMOS in wells tied to vcm (sw).
+at vss (bsw): the input switch, both top-plate switches of Cs1, the four switches of the input
+chopper, and the plate switches of Cs2a and Cs2b. Its gate rides one supply above the signal while
+it is closed, so no junction is forward-biased anywhere in the 0.5 to 1.3 V input range. The
+switches on the second integrator's summing node, which moves by about 0.1 V, are NMOS and PMOS in
+wells tied to vcm (sw).
 
 The loop is the Boser-Wooley structure with both states halved, so that at -3 dBFS the first
 integrator swings +-0.30 V and the second +-0.27 V around the 0.9 V common mode. With every voltage
@@ -46,8 +58,10 @@ taken from vcm and v = +-0.4 V set by q,
     x2[n+1] = x2[n] + a2 x1[n] - b2 v[n]
 
 with a1 = Cs1/Ci1 = 0.25, a2 = Cs2a/Ci2 = 0.5 and b2 = Cs2b/Ci2 = 0.25. The capacitors are
-Cs1 = 1.5 pF, Ci1 = 6 pF, Cs2a = 0.25 pF, Cs2b = 0.125 pF and Ci2 = 0.5 pF, with the MIM top plate
-on the summing node. Full scale is 0.4 V peak, set by the references of 0.5 and 1.3 V.
+Cs1 = 3 pF (two 1.5 pF units), Ci1 = 12 pF (eight units), Cs2a = 0.25 pF, Cs2b = 0.125 pF and
+Ci2 = 0.5 pF, with the MIM top plate on the summing node. Cs1 of 3 pF keeps its kT/C noise at
+5.1 uV in band at 85 C, which leaves the first op-amp 8 uV of the 9.5 uV that the loop's own floor
+allows for all thermal noise. Full scale is 0.4 V peak, set by the references of 0.5 and 1.3 V.
 
 ## Ports
 

@@ -1,135 +1,233 @@
 # First op-amp operating point
 
-The first integrator's op-amp (cells/opamp.spice) must settle a 0.4 V step to 1 mV in 250 ns at
-ss_cold, draw at most 12 uA at ff_hot with mismatch, and add at most 8 uV of noise referred to its
-input. This document works the three together, gives the currents and sizes that were chosen, and
-lists what the schematic measures. The short answer is that the 8 uV share does not close at this
-current with the class AB stage as it stands, and the chosen point trades a little noise for the
-settling and quiescent rows.
+The first integrator's op-amp (cells/opamp.spice) is chopped at f_s/2. The input chopper
+(cells/chopper.spice) swaps vcm and the summing node between the op-amp's inputs, and the load
+chopper inside the op-amp swaps which mirror device is the diode and which side drives the second
+stage. The signal keeps its sign, while the offset and flicker of the input pair and of the mirror
+loads move to 512 kHz, out of the band. The chop clock comes from cells/chopgen.spice, which swaps
+about 1 ns after p1 rises, while Cs1's top plate is on vcm.
+
+With flicker gone, the op-amp's noise is its thermal noise, in band and sampled at the end of
+phase 2. The sampled part dominates, and it is tied to the loop bandwidth that settling needs at
+ss_cold. This document works the two together, gives the chosen sizes and lists what the schematic
+measures. The 8 uV row is not met: the chosen point reads 10.1 to 13.9 uV. The summing node's
+reset switch and the reasons behind the linearity row follow the sizes.
 
 ## Design equations
 
-The noise that the model uses is the in-band term (flicker and white noise from 20 Hz to 4 kHz)
-and the thermal noise sampled on the integrator at the end of phase 2, folded into the band:
+The bench figure is the root sum of three terms, each referred to the op-amp's input:
 
-    vn_total^2 = vn_inband^2 + vn_sampled^2
-    vn_sampled^2 = 4kT beta (1 + alpha) / (3 Cc OSR)
+    vn_total^2 = vn_thermal^2 + vn_flicker^2 + vn_sampled^2
+    vn_thermal^2 = S_th x 3980 Hz
+    vn_flicker^2 = S_fl(512 kHz) x 3980 Hz
+    vn_sampled^2 = beta^2 x vout^2(1 kHz to 1 GHz) / OSR
 
-Here beta = Ci1/(Ci1 + Cs1 + Cp) is the feedback factor, Cc the Miller capacitor, OSR = 128 and
-alpha the noise of every device other than the input pair, relative to the pair. The linear part
-of the settling needs a loop bandwidth f_s = beta gm1/(2 pi Cc) at ss_cold. Eliminating Cc between
-the two, with the sampled term taken at ff_hot (358 K) and the MIM spread of 1.25 between those
-corners, gives the condition on the pair's transconductance at ss_cold:
+S_th is the flat part of the input-referred density and S_fl the part that falls with frequency.
+The bench reads the density at 256 kHz, 512 kHz and 1.024 MHz and splits it into a floor and a
+power law. Three points are needed, because the models' flicker exponent runs from 0.84 to 1.2.
 
-    gm1(ss_cold) >= 2 pi f_s x 1.25 x 4kT(358 K) (1 + alpha) / (384 vs^2)
+The sampled term follows the closed-loop noise bandwidth:
 
-vs is the sampled share of the 8 uV once the flicker is taken out.
+    vn_sampled^2 = 2 pi n kT (1 + alpha) F f_s / (gm1 OSR),    f_s = beta gm1 / (2 pi Cc)
+
+so at a given f_s it falls only with gm1, and at a given Cc it does not depend on gm1 at all.
+Settling at ss_cold sets f_s, the noise binds at ff_hot, and the 12 uA row at ff_hot with mismatch
+caps gm1. The pair's current spread from ss_cold to ff_hot therefore decides how much of gm1 at
+ss_cold the current buys.
+
+Two headroom conditions bound the loads at ss_cold, where vdd is 1.62 V and the pmos threshold near
+1.0 V:
+
+    Vsg(load) <= vdd - Vs - Vds,min(pair)        Vs = vcm - Vgs(pair) = 0.23 V at ss_cold
+    Vd(load) = vdd - Vsg(load) >= Vgs(nmos switch) margin for the load chopper
+
+A load drain near 0.50 V at ss_cold leaves the pair 0.27 V and keeps the load chopper's nmos on.
 
 ## Working the numbers
 
-With 4 uV of flicker, vs = sqrt(8^2 - 4^2) = 6.9 uV. The budget's alpha = 0.5 and f_s = 4.5 MHz
-give gm1 = 57 uS at ss_cold, as the plan found.
+The settling rows set f_s. The rising step at ss_cold (the summing node kicked to -0.25 V and x1 to
+-0.38 V) spends about 100 ns recovering and then decays with the loop's time constant. 250 ns less
+10 % margin leaves about 125 ns for the tail, which must fall from about 60 mV to 1 mV, four time
+constants of 30 ns or less. That asks for a loop near 4.4 MHz at ss_cold (pm bench, 4.40 MHz at
+76 degrees in the chosen design).
 
-The schematic moves three of these inputs, all against the design:
+The pair's current is 1.61 uA a device at ss_cold and 2.57 uA at ff_hot (a spread of 1.59, against
+the bias's 1.22), and gm1 is 45 uS at ss_cold and 50 uS at ff_hot. With beta = 0.79 and
+f_s = 4.4 MHz:
 
-| input | budget | measured | run |
+| input | ss_cold | ff_hot | source |
 |---|---|---|---|
-| f_s that meets 250 ns at ss_cold | 4.5 MHz | 3.9 MHz (232 ns) | pm and integ, ss_cold |
-| alpha | 0.5 | 1.1 (the pair is 47 % of the sampled power) | opamp_noise, tt, per-device |
-| pair term against 4kT beta/(3 Cc OSR) | 1 | 2.2 in power | opamp_noise, tt |
-| gm1/ID of the pair at ss_cold | | 28 /V | op-amp operating point, ss_cold |
+| loop bandwidth (pm1) | 4.40 MHz | 5.45 MHz | pm, schematic |
+| input-referred thermal density | 34.3 nV/rtHz | 42.5 nV/rtHz | opamp_noise, schematic |
+| loads against the pair, in power (alpha) | | 0.33 at tt | opamp_noise, per device, first point below |
+| thermal noise in band | 2.2 uV | 2.7 uV | opamp_noise |
+| flicker at 512 kHz over 3980 Hz | 1.0 uV | 1.1 uV | opamp_noise |
+| sampled | 9.8 uV | 13.6 uV | opamp_noise |
 
-The class AB stage ends the large-signal part early enough that 3.9 MHz settles the falling step
-in 232 ns, so f_s helps. The factor 2.2 is measured and not separated into its causes. It holds the
-pair's weak-inversion noise (2nkT/gm per device rather than 8kT/(3gm)) and a noise bandwidth wider
-than beta gm1/(4 Cc) at 64 to 71 degrees of margin. With f_s = 3.9 MHz, alpha = 1.1 and the factor
-2.2 in the numerator, the condition asks for 152 uS at ss_cold. At 28 /V that is 5.4 uA in each
-pair device at ss_cold. The pair's current rises 2.0 times from ss_cold to ff_hot (1.26 to 2.53 uA
-in the chosen design), so the pair alone would draw 21.7 uA at ff_hot, against 12 uA for the whole
-op-amp. Even the budget's case (57 uS, alpha = 0.5, no factor) needs 8.1 uA in the pair at ff_hot,
-which with the follower, bias branch and output stage (4.9 uA at ff_hot) comes to 13 uA.
-No operating point of this circuit closes the 8 uV share with 10 % margin on the 12 uA row.
+The pair's density per device is about twice 2nkT/gm1 in these models, and F is near 1.4. Reaching
+8 uV at ff_hot needs the sampled term near 7.5 uV, which is 3.3 times less in power. At the same
+f_s that is 3.3 times gm1 at ff_hot, about 8 uA a pair device, against a whole op-amp budget of
+about 10.7 uA nominal at ff_hot. No operating point of this stage reaches 8 uV with the settling
+rows met.
 
-Flicker does not close either. At tt the pair gives 9.9 uV and each mirror load 7.4 uV in band, so
-4 uV of flicker needs about 20 times the area of both. The larger devices were simulated and each
-step of area cost more in sampled noise or margin than it saved in band (see the design notes):
+## Chosen sizes
 
-| change (tt) | in band | sampled | total | other effect |
-|---|---|---|---|---|
-| first cut | 17.7 uV | 13.3 uV | 22.2 uV | settle_fall 266 ns at ss_cold |
-| pair 42/2 (twice the area) | 14.9 uV | 16.1 uV | 21.9 uV | settle_fall 247 ns at ss_cold |
-| pair 63/6 and follower 18/6 (nine times) | 14.0 uV | 36.9 uV | 39.5 uV | phase margin 57 degrees |
-| loads 32/2 (eight times) | 15.0 uV | 18.2 uV | 23.6 uV | phase margin 65 degrees |
-| loads 32/4, pair 42/4, 0.8 pF on the follower's drain | 8.8 uV | 17.2 uV | 19.3 uV | rising slew 2.9 V/us at ss_cold |
-
-The sampled term grows with the pair's area because the follower's noise on the common source
-reaches the summing node through the pair's gate capacitance and the slow load mirror. A capacitor
-from the follower's drain to its source or to ground removes most of that path (23.4 to 13.7 uV
-sampled with the pair at 42/4), but it slows the follower, so the rising slew at ss_cold falls to
-2.9 to 4.2 V/us.
-
-Closing the 8 uV share therefore needs a different input stage or more current, not resizing.
-The leads that remain are a bias for the op-amp with less spread than the beta multiplier's
-(the pair's current doubles from ss_cold to ff_hot, while weak-inversion gm and the MIM spread
-need about 1.23), and a quieter common source that does not slow the follower.
-
-## Chosen point
-
-The chosen point keeps the first cut's input stage and moves the compensation and the bias
-branches. All figures are at tt with the noise bench's 1 uA bias, schematic.
+Currents are at tt with the bench's 1.0 uA bias (operating point of the opamp_loop bench's
+straight copy, schematic).
 
 | device | size (W/L, fingers) | current | reason |
 |---|---|---|---|
-| XM1, XM2 (pair) | 21/2, 7 | 1.83 uA each | weak inversion, gm1 41.7 uS, same finger as the follower |
-| XMF (follower) | 6/2, 2 | 0.51 uA | sets the pair at 3.5 times its current |
-| XMPF (follower source) | 4/4, 2 | 0.51 uA | two fingers of the 0.25 uA pmos diode |
-| XMNB (bias diode) | 8/1, 4 | 1 uA | four 0.25 uA fingers, so that the pmos branch can take one |
-| XMNP, XMPB (pmos bias branch) | 2/1 and 2/4, 1 | 0.25 uA | half the first cut's current |
-| XMLA, XMLB (loads) | 8/1, 2 | 1.83 uA | larger loads cost margin and sampled noise |
-| XMNO (output nmos) | 22/1, 11 | 2.91 uA | eleven 0.25 uA fingers |
-| XMPO (output pmos) | 14/1, 1 | 2.91 uA | |
-| XCC (Miller) | 19 x 19 um MIM | | 0.73 pF, for beta GBW of 3.9 MHz at ss_cold |
-| XRZ (nulling) | res_high_po_0p35, L = 32 | | 33 kohm, zero near the output pole with the layout's wiring |
+| XM1, XM2 (pair) | 24/2, 8 | 2.1 uA each | weak inversion, gm1 48 uS, the budget left after the output stage |
+| XMF (follower) | 6/2, 2 | 0.5 uA | same 3/2 finger as the pair, ratio 4 |
+| XMPF (follower source) | 4/4, 2 | 0.5 uA | two fingers of the 0.25 uA pmos diode |
+| XMSH (shunt) | 8/1, 4 | 4.7 uA | leaves the follower 0.20 V over saturation at ff_hot |
+| XMLA, XMLB (loads) | 2/0.5, 2 | 2.1 uA | gm/ID near 12, drain at 0.50 V at ss_cold |
+| XSG0, XSG1 (diode gates) | 0.42/0.15 nmos and pmos | | carry no current |
+| XSX0, XSX1 (output gates) | 2/0.15 nmos and pmos | | inside the Miller loop, a few kohm |
+| XMPO (output pmos) | 4/0.5, 4 | 4.2 uA | the loads' finger at the loads' gate voltage |
+| XMNO (output nmos) | 32/1, 16 | 4.2 uA | sixteen 0.25 uA fingers of the bias diode |
+| XCB (nmos gate coupling) | 22 x 22 um MIM | | about three times the nmos gate |
+| XCC (Miller) | 22 x 22 um MIM | | about 1 pF, for 4.4 MHz at ss_cold |
+| XRZ (nulling) | res_high_po_0p35, L = 20 | | about 21 kohm, zero just above the output pole |
 
-The op-amp draws 7.34 uA at tt (5.22 uA at ss_cold, 9.93 uA at ff_hot) in the noise bench, and
-the pair's gm1 is 35.5, 41.7 and 48.6 uS at ss_cold, tt and ff_hot.
+The load chopper is made of transmission gates. Pmos switches alone, as first wired, could not
+pass the drain that drops to the common source while slewing, so x stayed near 0.73 V and the
+integrator's rising step read 34 mV at tt.
+
+The input chopper keeps its bootstrapped switches, since the summing node kicks beyond both rails.
+Each has a minimum transmission gate beside it, because a bootstrapped switch that was held closed
+from power-up has no boost, and at ss_cold it left the op-amp's inputs floating through the reset.
+The chop clock now opens the straight switches while p2 is high in reset, so every release closes
+them with a boost, but the keepers stay: without them the sampled noise rose by 0.3 % (10.12 to
+10.15 uV at ss_cold) and the operating point at ss_cold lost its DC path to the op-amp's inputs.
+
+## Reset across Ci1
+
+Ci1 is cleared by a T of transmission gates: twelve from the output to a middle node, twelve from
+the middle node to the summing node, and one that holds the middle node on vcm while the reset is
+open. The output kicks to about 2.2 V and -0.49 V at the start of phase 2 on a full-scale step,
+which is 0.6 V beyond the 1.62 V rail at ss and 85 C and 0.49 V below ground at ff_hot. A single
+row of gates across Ci1 then conducted with its gate at the rail and its source on the output, and
+took charge off the summing node while it was kicked. The inner gates of the T see only the summing
+node (2.04 V and -0.32 V at most) against vcm. The falling step at ss, 1.62 V, 85 C went from
+-0.4171 to -0.4004 V and the rising step at ff_hot from 0.4048 to 0.3992 V.
+
+The suspected p+ junctions were measured first and are not the cause. With the reset pmos's
+junction areas set to zero in a scratch copy the falling step at ss, 85 C read -0.4236 V, worse,
+because the summing node then kicked 30 mV higher. Removing the chopper's keepers changed it by
+0.1 mV.
+
+Two rows of twelve double the reset resistance, to a time constant near 0.6 us at ss_cold. The
+wake bench still settles within its limits (below).
+
+## Linearity and the chop swap
+
+The lin bench's bowl comes from the chop swap, not from the op-amp's static error. Each swap moves
+the pair gate and half of the detector (about 0.5 pF) off the summing node, and the gate takes
+with it the charge of the voltage the node has when its switch opens. The chop clock swaps about
+1 ns after p1 rises, the same edge on which the second integrator's Cs2a, held at vcm through
+phase 2, is connected to x1. That charge sharing kicks x1 toward vcm by a fraction of x1 - vcm
+(-86 mV from 1.11 V, +34 mV from 0.70 V at tt), and the summing node follows through Ci1 before
+the op-amp can answer. The departing gate therefore leaves at a voltage that depends on the
+integrator's output, and each swap removes about 0.6 % of Ci1's charge. The lin bench reads this
+as a gain error of -0.5 % on its straight cycle and -1.3 % on its crossed one, and as the bowl.
+
+The runs below show it (lin bench, schematic, on scratch copies outside the project of the run
+before the reset change, at tt unless marked):
+
+| copy | dev_uv | gain error straight, crossed |
+|---|---|---|
+| as built | 180.1 | -0.53 %, -1.26 % |
+| chop clock held straight, reset pulse kept | 13.5 | 0.018 %, 0.023 % |
+| detector's pseudo-resistors as linear 1 Tohm resistors | 181.3 | -0.53 %, -1.26 % |
+| chopper's keepers removed | 180.8 | -0.53 %, -1.26 % |
+| swap on p2's falling edge | 14.2 | 0.016 %, 0.018 % |
+| swap on p2's falling edge, at ff_hot | 11.0 | 0.015 %, 0.020 % |
+
+Over phase 1, Ci1's charge (x1 - inn) moves by +1.7 mV in the first cycle after a reset, where
+there is no swap, whatever vin is. After a swap it moves by +3.1 mV with x1 at 0.70 V and by
++0.6 mV with x1 at 1.11 V, and all of it within 10 ns of the edge.
+
+The remedy is in the chop clock. Its slave latch, now open while p1 is high, should be open while
+p2 is low, so that the swap follows p2's fall into the non-overlap gap, before p1d moves Cs2a onto
+x1. Cs1 is then already off the summing node, and x1 has all of phase 1 to recover before Cs2a
+samples it. The pseudo-resistors and the keepers play no part.
+
+## Starting a simulation
+
+The detector node gc has no DC path but the pseudo-resistors, with a time constant of seconds, so
+it keeps whatever charge the simulation starts with. With the master clock low at time zero the
+operating point falls in reset with p2 high, where the chop clock opens both sides of the input
+chopper. The op-amp's inputs and gc then sat near 0.1 V, gc came up 0.1 V short of the inputs once
+the chopper closed, and the op-amp drew 30.6 uA instead of 10.6 uA (integ bench at ff_hot). The integ, lin
+and chop benches therefore hold the clock high for their first 50 ns, so the operating point falls
+in phase 1 with the chopper straight. The chop bench's held copies get one phase-2 pulse of their
+own at 60 ns, so that their straight switches close with a boost and then stay closed.
+
+In the product the modulator leaves power-down with p1 held and the chopper straight, and gc has
+settled to the inputs' average through the pseudo-resistors. Any bench that starts enabled with the
+clock low meets the same undefined operating point.
 
 ## Measured figures
 
-The op-amp was drawn after this point was chosen (layout/opamp.py). Its extracted wiring took
-about 4 degrees from the op-amp's own loop (opamp_loop, from 61.9 to 57.9 degrees at ff_hot with a
-25 kohm nulling resistor), so the resistor went to L = 32, about 33 kohm, which gives 66.1, 67.8
-and 64.0 degrees at tt, ss_cold and ff_hot on the extracted netlist (`signoff run
-signoff/opamp.toml`).
-
-Every figure below is from the extracted op-amp (C-only extraction) in its integrators, with the
-bootstrapped switches and every other block on its schematic. The rows come from a `signoff run
-signoff/cumbra.toml` on a clean clone, and the opamp_loop figures from `signoff sim
-signoff/cumbra.toml opamp_loop --corner CORNER`. You can print the per-device noise behind the
-tables above by giving the opamp_noise deck's `noise` lines a last argument of 1 and adding
-`print all` after each, on the schematic (`--schematic`).
+Every figure is from `signoff sim` on the schematic with `--samples 0` unless marked, with the
+reset T and the keepers in place (runs under build/work/opamp2, r4_BENCH_CORNER; the op-amp's own
+benches opamp_loop from r3, which has no chopper).
 
 | figure | limit | ss_cold | tt | ff_hot | bench |
 |---|---|---|---|---|---|
-| vn_total_uv | 8 uV | 20.7 | 23.2 | 25.9 | opamp_noise |
-| vn_inband_uv | | 16.8 | 17.7 | 18.5 | opamp_noise |
-| vn_sampled_uv | | 12.1 | 15.0 | 18.0 | opamp_noise |
-| settle_rise_ns | <= 250 | 243 | 183 | 137 | integ |
-| settle_fall_ns | <= 250 | 185 | 145 | 101 | integ |
-| iq_ua | <= 12 | 4.85 | 7.09 | 9.83 | integ |
-| iq_ua, 10 mismatch samples | <= 12 | | 6.51 to 8.08 | 9.16 to 10.97 | integ |
-| pm1_deg, pm1_hold_deg | >= 60 | 75.1, 95.7 | 73.0, 94.1 | 70.8, 91.2 | pm |
-| pm2_deg, pm2_hold_deg | >= 60 | 98.9, 111.0 | 99.0, 112.2 | 99.3, 113.3 | pm |
-| pm_deg (op-amp alone) | >= 60 | 67.8 | 66.1 | 64.0 | opamp_loop |
-| DC gain (op-amp alone) | | 79.2 dB | 80.7 dB | 81.0 dB | opamp_loop |
+| settle_rise_ns, settle_fall_ns | <= 250 | 243, 185 | 198, 132 | 157, 161 | integ |
+| slew_rise_vus, slew_fall_vus | >= 5 | 6.95, 6.40 | 14.8, 140 | 35.4, 7.08 | integ |
+| step_rise_v | 0.396 to 0.404 | 0.3970 | 0.4002 | 0.3992 | integ |
+| step_fall_v | -0.404 to -0.396 | -0.4034 | -0.4002 | -0.4006 | integ |
+| iq_ua | <= 12 | 7.63 | 8.89 | 10.57 | integ |
+| pm1_deg, pm1_hold_deg | >= 60 | 76.1, 107.2 | 70.8, 101.4 | 66.5, 95.8 | pm |
+| pm2_deg, pm2_hold_deg | >= 60 | 98.9, 111.0 | 99.1, 112.2 | 99.3, 113.3 | pm |
+| pm_deg (op-amp alone) | >= 60 | 72.1 | 67.7 | 63.1 | opamp_loop |
+| vn_total_uv | <= 8 | 10.12 | 12.03 | 13.93 | opamp_noise |
+| vn_sampled_uv | | 9.84 | 11.73 | 13.62 | opamp_noise |
+| rejection_db | >= 30 | 58.4 | 71.1 | 61.7 | chop |
+| swap: peak, recovery, residual | | 24.4 mV, 271 ns, 0.3 uV | 29.3 mV, 256 ns, 8.9 uV | 37.9 mV, 321 ns, 3.3 uV | chop |
+| dev_uv | <= 20 | | 177.8 | 121.4 | lin |
+| int1_dev_mv | <= 10 | 7.52 | | | wake |
+| wake_time_us | <= 10 | 9.76 | | | wake |
 
-The integ bench's slew figures (20.6 V/us or more at every corner) start after the output's
-quick recovery from the summing node's kick, which the larger nulling resistor passes, so the
-settling rows are the ones that bind. With only inn stepping and no kick (opamp_slew, the op-amp
-alone), the falling slew at ss_cold is 4.25 V/us and the falling step settles in 264 ns. That bench
-has no row. It is most likely slower than the integrator because no summing-node kick turns on
-the class AB current early.
+At ss, 1.62 V, 85 C (`--at temp=85`, the same integ runs) the steps read +0.3983 and -0.4004 V,
+the rising slew 7.31 V/us and the falling slew 4.14 V/us, which misses its 5 V/us. The output
+reaches 2.16 V and the summing node 1.99 V on that falling step.
 
-Over ten mismatch samples on the schematic before the layout (integ, ss_cold, `--samples 10`)
-settle_rise spanned 147 to 247 ns and settle_fall 204 to 254 ns, so the settling margin at ss_cold
-is thin with mismatch. The settling rows are judged on the nominal devices.
+## Attempts on the noise
+
+| point | pair | Cc, RZ | output | noise ss_cold, tt, ff_hot | other effect |
+|---|---|---|---|---|---|
+| 1 | 30/1, 2.6 uA | 1.7 pF, 33 kohm | 4.0 uA | 9.5, 10.9, 12.1 uV | settle 415 and 406 ns at ss_cold, Iq 11.7 uA at ff_hot |
+| 2 | 27/2, 2.4 uA | 1.35 pF, 23 kohm | 3.7 uA | | settle 259 and 273 ns at ss_cold |
+| 3 (chosen) | 24/2, 2.0 uA | 1.0 pF, 21 kohm | 4.0 uA | 10.1, 12.0, 13.9 uV | settle 236 and 193 ns at ss_cold |
+
+The first point had the largest Cc and the lowest noise, but its nulling zero sat below the output
+pole, and the doublet's 45 ns tail stretched settling. Moving the zero up brought the loop down to
+3.1 MHz at ss_cold, which the output stage's gm (about 130 uS into 2.9 pF) limits. Each step toward
+the settling rows cost noise, as the equation above says.
+
+## Current with mismatch
+
+Ten mismatch samples at ff_hot read 9.46 to 11.61 uA (integ, `--samples 10`, schematic), against
+9.42 to 13.01 uA before. The op-amp's sizes did not change: the reset T adds devices ahead of the
+op-amp in the netlist, so the seeds now draw different values, and the margin of 0.4 uA is that of
+one set of ten. The op-amp alone with a fixed 1.1 uA bias reads 10.2 to 11.8 uA over twelve
+seeds at ff_hot. Its spread is mostly the pair's current (4.9 to 5.9 uA), which the follower
+copies through three mirrors: the single 2/1 finger that takes 0.25 uA off the bias diode, the
+pmos diode and its two-finger copy, and the follower against the pair. The output stage's current
+moves less (4.4 to 4.8 uA), since the quasi-floating gate ties the nmos to the bias diode. The bias
+block's own spread adds to both in the integ bench.
+
+## Open items
+
+| item | state | what it needs |
+|---|---|---|
+| linearity | 177.8 uV at tt, 121.4 uV at ff_hot | the chop swap on p2's fall (chop clock), 14.2 and 11.0 uV on scratch copies |
+| falling slew at ss, 1.62 V, 85 C | 4.14 V/us against 5 | not worked on in this pass |
+| settle_rise at ss_cold | 243 ns, aim 225 ns before the drawing | not worked on in this pass |
+| pm_deg at ff_hot | 63.1 degrees, aim 65 before the drawing | not worked on in this pass |
+| noise | 10.12 to 13.93 uV against 8 | unchanged, see the equations above |
+| gc at start-up | set only by the pseudo-resistors | a switch that ties gc to the inputs in power-down would make it independent of history |
