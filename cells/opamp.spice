@@ -74,11 +74,12 @@ XMR4 gr3 pdb gr4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218
 XMR5 gr4 pdb gn vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * miller compensation with nulling resistor
-* 1 pF sets the loop near 4.2 MHz at ss_cold, which settling needs. About 21 kohm puts the zero
-* just above the output pole. With 33 kohm the zero fell below that pole and the doublet gave a
-* 45 ns tail, which stretched the ss_cold settling past 300 ns.
-XRZ x cz vss sky130_fd_pr__res_high_po_0p35 L=20
-XCC cz out sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+* 0.9 pF sets the loop near 4.5 MHz at ss_cold, which settling needs. About 28 kohm puts the zero
+* near the output pole and damps the ringing that 21 kohm left on the rising step at ss_cold
+* (x1 overshot by 50 mV and rang at 4.5 MHz). With 34 kohm the zero fell below that pole and the
+* doublet's tail stretched the ss_cold settling past 290 ns.
+XRZ x cz vss sky130_fd_pr__res_high_po_0p35 L=27
+XCC cz out sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1
 
 * power-down switch in the shunt's source
 * Clamping the shunt's gate instead would let the follower conduct from the common source into that clamp.

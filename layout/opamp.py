@@ -78,9 +78,9 @@ ROWS = [
     ("passive", None, [
         ("mim", 8.5, 8.5, "gc inp"),                                         # XCCP
         ("mim", 8.5, 8.5, "gc inn"),                                         # XCCN
-        ("res", 0.35, 20, "x cz"),                                           # XRZ
+        ("res", 0.35, 27, "x cz"),                                           # XRZ
         ("mim", 22, 22, "gn x"),                                             # XCB
-        ("mim", 22, 22, "cz out"),                                           # XCC
+        ("mim", 21, 21, "cz out"),                                           # XCC
     ], "out cz x gn - inp gc inn"),
 ]
 

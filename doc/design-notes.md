@@ -67,6 +67,98 @@ ss_cold, and loads of 32/2 alone to 65 degrees with 18.2 uV of sampled noise aga
 a four-finger diode, and the output stage 2.75 uA instead of 3 uA, which gives 9.92 uA and at most
 11.27 uA.
 
+## Chopped first op-amp
+
+Figures in this section are from `signoff sim` on the schematic, with Cs1 = 3 pF and Ci1 = 12 pF,
+unless an entry says extracted.
+
+**Rising step of 34 mV.** The first load chopper was four PMOS switches. While slewing, the pair's
+drains drop towards the common source, which a PMOS alone does not pass, so the second stage's gate
+stayed near 0.73 V and the integrator's rising step read 34 mV at tt (integ). The load chopper is
+now made of transmission gates.
+
+**Settling of 415 ns at ss_cold.** With Cc raised for the larger load, the 33 kohm nulling resistor
+put its zero below the output pole, and the doublet left a 45 ns tail (integ, ss_cold). About
+21 kohm puts the zero just above the pole, and the rising step settles in 236 ns.
+
+**Pair current spread of 1.64.** At L = 1 the pair and the follower sat at different drain
+voltages, so the ratio that sets the pair's current moved with the corner, and the op-amp drew
+11.7 uA at ff_hot. At L = 2 the spread is 1.59 against the bias's 1.22.
+
+**Inputs floating through the reset.** A bootstrapped switch boosts only on a closing edge. With the
+chop clock held straight from power-down, the input chopper's switches closed unboosted, and at
+ss_cold they left the op-amp's inputs floating through the integrators' reset: the detector's node
+came up 70 mV low and the op-amp drew 23 uA after the release. Minimum transmission gates beside the
+chopper's switches give the inputs a DC path, and the chop clock now runs crossed in every reset
+phase 2, so both sides of the chopper close boosted before the release.
+
+**Both chopper sides open at the start.** The first version of that reset pulse opened the straight
+side in reset phase 2 without closing the crossed one. A bench that starts enabled with the clock
+low then began with no DC path to the op-amp's inputs, the detector's node started 0.1 V low, kept
+that error through its pseudo-resistors, and the op-amp drew 30.6 uA at ff_hot. The crossed side now
+closes instead, and integ, lin and chop also start in phase 1.
+
+**Reset gates leaking under the kick.** On a full-scale step of the integ bench the output kicks about
+0.6 V past the rail (2.2 V at ss, 1.62 V, 85 C, and -0.49 V at ff_hot), which turns on a reset gate
+whose gate sits at that rail. The gates across Ci1 took charge off the summing node: the falling step
+read -0.4171 V at ss, 1.62 V, 85 C and the rising step 0.4048 V at ff_hot. Zero junction areas on the
+reset gates made it worse, so it is the channel. The reset is now a T, twelve gates from the output
+to a middle node that a thirteenth holds at vcm while open, and twelve to the summing node. The steps
+read -0.4004 and 0.3992 V.
+
+**Linearity of 178 uV from the swap's timing.** The swap first came about 1 ns after p1 rose, on the
+edge where the second integrator's Cs2a, charged at vcm, meets x1. That charge sharing kicked x1 by
+-86 mV from 1.11 V and +34 mV from 0.70 V at tt, the summing node followed through Ci1, and the pair
+gate that left the island carried a charge that depended on the output, about 0.6 % of Ci1's. The lin
+bench read a bowl of 178 uV at tt and 121 uV at ff_hot, with gain errors of -0.53 and -1.26 %. A frozen
+chopper read 13.5 uV, and linear resistors in place of the detector's pseudo-resistors or no keepers
+changed nothing (scratch copies at tt). The state now changes as p2 falls, with the summing node at
+rest and before Cs2a reaches x1, and the chop clock holds its reset until p1 is high so that the
+release cannot race that edge. A scratch copy with the swap there read 14.2 uV at tt and 11.0 uV at
+ff_hot.
+
+**Noise of the sampled term.** Chopping leaves about 1 uV of flicker in band, and the sampled thermal
+noise sets the total. Three operating points were run (opamp_noise, schematic):
+
+| point | pair | Cc, nulling resistor | output stage | noise at ss_cold, tt, ff_hot | other effect |
+|---|---|---|---|---|---|
+| 1 | 30/1, 2.6 uA | 1.7 pF, 33 kohm | 4.0 uA | 9.5, 10.9, 12.1 uV | settling 415 and 406 ns at ss_cold, Iq 11.7 uA at ff_hot |
+| 2 | 27/2, 2.4 uA | 1.35 pF, 23 kohm | 3.7 uA | not run | settling 259 and 273 ns at ss_cold |
+| 3, chosen | 24/2, 2.1 uA | 1.0 pF, 21 kohm | 4.2 uA | 10.1, 12.0, 13.9 uV | settles |
+
+The sampled term is 2 pi n kT (1 + alpha) F f_s/(gm1 OSR). Settling at ss_cold needs f_s near 4.4 MHz,
+and 8 uV at ff_hot would need about 8 uA in each pair device there, against about 10.7 uA for the
+whole op-amp. The op-amp operating-point document works the numbers.
+
+## Bias
+
+Figures in this section are from the bias_corners, bias_wake and startup benches on the schematic.
+
+**Stacked VGS left no headroom.** The first branch that put a VGS across the poly resistor used an
+NMOS follower on the sensing device's drain. That node needs two VGS, one of them with body effect,
+so it sat at the rail at tt and ss_cold and the loop never regulated. An inverting NMOS now drives a
+PMOS mirror that feeds the resistor, which needs one VGS, and the node sits at 0.77 to 1.01 V.
+
+**VGS loop oscillated.** With a 1/4 gain device in weak inversion and 50 fF of Miller capacitance,
+the loop's gain near 15 put its crossing near 100 MHz, and its output swung between 0.13 and 0.93 V
+at tt. A 0.42/10 gain device in strong inversion and 0.5 pF of Miller capacitance settle it, and
+ib1 reaches 2 % of its final value 0.7 to 1.4 us after en.
+
+**Switched-capacitor beta multiplier relaxed.** A beta multiplier whose resistor is a switched MIM
+capacitor would give a current in proportion to T times C, which is what the first op-amp needs.
+Tried at tt in a scratch deck (3.2 pF switched, ideal clocks through 1 kohm), it spiked to 24 uA
+every cycle around a mean of 1.1 to 2.0 uA with a 2.4 pF hold capacitor, and with 9.6 pF sat near
+0.02 uA between bursts of 29 uA every 25 us. In weak inversion the two NMOS have equal gm at equal
+current, so with their source node held by a capacitor the loop has no fast restoring force. A hold
+capacitor several times the switched one would settle it, but then not within the wake time, so the
+bias sums a PTAT unit and a VGS unit instead. That sum follows T times C only at the specification's
+corners, where the resistor and the capacitor move together: at ss, 1.62 V, 85 C it gives 0.66 of
+the current that T times C asks, against 0.75 with the beta multiplier alone.
+
+**Bench loads of the wrong size.** The bias benches loaded ib1 with a 4/2 diode instead of the first
+op-amp's 8/1 diode of four fingers, which put the load at 0.599 V instead of 0.553 V at tt. The
+benches now load each output with its op-amp's own diode.
+
 ## Op-amp layout
 
 Figures in this section come from `signoff run signoff/opamp.toml`, on the netlist that Magic
@@ -94,6 +186,19 @@ and ff_hot on the extracted netlist (signoff/opamp.toml), about 4 degrees under 
 resistor is now 33 kohm (L = 32), which gives 66.1, 67.8 and 64.0 degrees. At 41 kohm the margin
 rose further, but settle_rise at ss_cold grew to 289 ns on a slower tail, so 33 kohm was kept
 (integ, 229 and 244 ns there).
+
+**Short gates refused.** The drawing script kept gates at 0.4 um or more, because at 0.15 um a
+gate's contact would sit 0.045 um from the next column's local interconnect, where 0.17 um is the
+rule. The load chopper's switches are 0.15 um long, so the script now draws a poly pad under the
+contact of a gate under 0.27 um, and stops with a message if a neighbouring column's track runs
+beyond a gate under 0.4 um.
+
+**Extracted margin of 60.2 degrees with the chopper.** The first drawing of the chopped op-amp read
+60.24 degrees at ff_hot on its extracted netlist against 63.09 on the schematic. Removing groups of
+extracted capacitors showed 2.3 degrees on the mirror nodes a, b and gl, through the mirror pole
+and the nulling resistor's pole, and 1.0 on gn. Free tracks beside a and b, the output row under the
+capacitors, gn and out on opposite sides of their row and a reversed gate chain bring it to 60.96
+degrees. Placing x beside gl made it worse (60.79 degrees, 2 fF between them).
 
 ## Clock generator, comparator and reference switch
 
@@ -406,6 +511,25 @@ seconds while the bias formula took nanoseconds. The bias ratio then stayed at 1
 run, which sped up every slew and time constant in the model. Every model file now sets 1 ns,
 and the ratio is 1.05 in the first cycle after enable and within 0.03 % of 1 from the second. The SNDR
 moved by up to 0.3 dB, within one record's scatter, since the settling was complete either way.
+
+**Noise listing unreadable.** The per-device noise listing came back with ngspice's unbuffered
+messages inside its printed lines, so the bench could not read it. The decks now send those
+messages to a file of their own, and the bench fails on any line of a listing that it cannot read.
+
+**First phase 2 after the release read as the op-amp's step.** With the chopper's switches held
+straight through the reset, the first phase 2 after the release ran unboosted: at tt x1 sat 55 mV off
+its reset level and the first 0.1 V step read 46 mV (steps.sp, schematic). The edges are now read in
+cycles 7 and 9, after one cycle in each chop state, and the first phase 2 is printed on its own
+(step1_first_v, settle1_first_ns) without entering the model.
+
+**Agreement missed at ss_cold by one decision.** agree read 3.125 % FS at ss_cold, because x1 sat
+at -148 mV at the first phase 1 after the release and moved 167 mV over the next two cycles, while
+the model took its release level from the first. The release level is now read where the second
+straight phase 2 starts, and agree read 1.562 % FS.
+
+**A hand run picked up a stale include.** Icarus searches the working folder for an include ahead
+of its -I path, so hand runs of the model compiled in one folder read that folder's parameters.
+The bench compiles in the run folder that holds the include.
 
 **SNDR short of 80 dB on the op-amp's noise (open).** The model reads 76.44, 77.43 and 75.49 dB
 at tt, ss_cold and ff_hot. With every noise source off it reads 81.81, 81.89 and 82.89 dB, so the
