@@ -74,7 +74,7 @@ XMR4 gr3 pdb gr4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218
 XMR5 gr4 pdb gn vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * miller compensation with nulling resistor
-* 0.9 pF sets the loop near 4.5 MHz at ss_cold, which settling needs. About 28 kohm puts the zero
+* 0.9 pF sets the loop near 5 MHz at ss_cold (pm, extracted), which settling needs. About 28 kohm puts the zero
 * near the output pole and damps the ringing that 21 kohm left on the rising step at ss_cold
 * (x1 overshot by 50 mV and rang at 4.5 MHz). With 34 kohm the zero fell below that pole and the
 * doublet's tail stretched the ss_cold settling past 290 ns.

@@ -173,7 +173,7 @@ block on its schematic, run with ``signoff sim signoff/cumbra.toml BENCH --corne
        33 kohm.
      - opamp_noise, row opamp_noise_total: 23.2, 20.7 and 25.9 uV at tt, ss_cold and ff_hot
        (in band 17.7, 16.8, 18.5 uV; sampled 15.0, 12.1, 18.0 uV).
-     - pending after four recorded attempts
+     - taken over by T2
    * - C2
      - settle_fall failed at ss_cold on a slow tail, and slew_fall read 4.78 V/us there.
      - fails rows
@@ -244,7 +244,7 @@ block on its schematic, run with ``signoff sim signoff/cumbra.toml BENCH --corne
        error has its harmonics at -104 to -109 dBc (design notes, tone entry), and make tone
        reads 81.67, 76.30 and 81.03 dB on 4096 points, inside the ideal loop's own
        range of 74.8 to 85.7 dB.
-     - pending: linearity at ff_hot
+     - taken over by W4
    * - C9
      - wake's int1_dev_mv of 0.29 was refused as lacking a unit prefix.
      - bench
@@ -273,7 +273,7 @@ block on its schematic, run with ``signoff sim signoff/cumbra.toml BENCH --corne
      - Worked out before the redesign (doc/opamp-operating-point.md). It does not close with
        10 % margin within the 12 uA row, and this was recorded before the op-amp was drawn.
      - As C1.
-     - pending
+     - taken over by T2 and W1
    * - V3
      - SNDR estimates from 8192 points scatter by about +-0.8 dB.
      - budget
@@ -282,7 +282,123 @@ block on its schematic, run with ``signoff sim signoff/cumbra.toml BENCH --corne
      - Model, sndr bench: 76.44, 77.43 and 75.49 dB at tt, ss_cold and ff_hot, set by the
        op-amp's noise of C1; 81.8 to 82.9 dB with the noise off. The numpy SNDR module's tests
        (make unit) pass.
-     - pending (sndr, on C1's noise)
+     - taken over by T1
+
+Review after the corners, the layout and the model
+--------------------------------------------------
+
+The landed design was reviewed again with its measured figures (T1 to T5), and the revision that
+answers them was reviewed once more (W1 to W5). The revision's figures below are from ngspice on
+the extracted first op-amp (C-only extraction of layout/opamp.py, now with its chopper) with every
+other block on its schematic, and from the model, run within ``signoff run signoff/cumbra.toml``
+(the run of this version, on six cores beside the transistor tone) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 22 30 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+     - state
+   * - T1
+     - The loop's own floor takes 14 to 16 uV of the 20 uV at -3 dBFS, so kT/C and the first
+       op-amp together must stay under about 9.5 uV in band.
+     - fails a row (sndr)
+     - Cs1 = 3 pF and Ci1 = 12 pF (two and eight 1.5 pF units), so kT/C is 5.1 uV at 85 C and the
+       op-amp's share is 8 uV (own row opamp_noise_total). sndr is judged on 2^18 decisions, and
+       the bench prints the ideal loop's range over 40 fixed-seed draws on the same record.
+     - kT/C of Cs1 4.64, 3.86 and 5.40 uV at tt, ss_cold and ff_hot (sndr). Row sndr: 79.50,
+       79.41 and 79.00 dB on 2^18 decisions, beside the ideal loop's 81.51 to 82.66 dB over 40
+       draws; with every noise source off 82.09, 81.15 and 82.44 dB.
+     - pending (sndr, opamp_noise_total)
+   * - T2
+     - Resizing cannot close the first op-amp's noise: flicker needs chopping, and the sampled
+       term needs gm1 per unit of settling speed.
+     - fails a row
+     - The first op-amp is chopped at f_s/2 (input chopper, load chopper inside the op-amp, chop
+       clock cleared by the reset). Its bias is flatter, and more of its current is in the pair.
+       The chop bench puts 20 mV behind the input chopper and compares the first integrator's
+       drift over six cycles with the chop clock running and held (own row chop_rejection).
+     - Row chop_rejection: 52.2, 63.2 and 48.1 dB (the held copy drifts 31.9, 32.1 and 30.7 mV
+       over six cycles, the chopped one 78, 22 and 121 uV). Row opamp_noise_total (the sndr
+       bench's chopped estimate): 12.49, 10.57 and 14.38 uV, of which flicker 2.05, 1.94 and
+       2.28 uV and the sampled term 12.09, 10.19 and 13.96 uV.
+     - rejection met; noise pending after three recorded operating points
+   * - T3
+     - Settling at ss_cold is set by the load mirror's large-signal recovery.
+     - budget
+     - The loads are short (2/0.5), with a mirror pole far out, since chopping takes their flicker
+       out of the band. The rising step at ss_cold then rang at the loop's crossover, which a
+       nulling resistor near 28 kohm damps.
+     - Rows settle_rise and settle_fall: 190 and 181 ns at tt, 132 and 227 ns at ss_cold, 170 and
+       130 ns at ff_hot. In the model's steps deck the rising 0.2 V step at ss_cold still
+       overshoots by about 40 mV and reaches 1 mV in 370 ns (README, Model figures).
+     - met
+   * - T4
+     - The integ bench's kick drives the first op-amp's output 0.4 V beyond both rails.
+     - robustness
+     - integ prints the output's and the summing node's extremes. The kick turned on the reset
+       gates held at a rail and took charge off the summing node, so the reset across Ci1 is now
+       a T whose middle node sits on vcm while it is open.
+     - integ at ss_cold: x1 from -0.447 to 2.182 V, the summing node from -0.260 to 2.035 V (every
+       corner in the README). Rows step_rise_ss_hot, step_fall_ss_hot and slew_fall_ss_hot:
+       +0.3981 and -0.4000 V and 61 V/us. The tone run prints the same extremes in the running
+       loop (README, Transistor tone).
+     - met
+   * - T5
+     - A signoff run folder is committed.
+     - robustness
+     - It is removed, and build/ is ignored.
+     - git ls-files build lists nothing.
+     - met
+   * - W1
+     - The op-amp's noise was worked at tt, but Cc is set at ss_cold and the noise binds at ff_hot.
+     - fails a row
+     - Cs1 = 3 pF, which leaves the op-amp 8 uV rather than 6 uV, and the operating point is worked
+       at ff_hot and ss_cold (doc/opamp-operating-point.md).
+     - As T2. The sampled term at ff_hot (13.96 uV) would need about 8 uA in each pair device at
+       the settling speed that ss_cold asks, against 10.6 uA for the whole op-amp.
+     - pending (opamp_noise_total)
+   * - W2
+     - The 12 uA row cannot carry twice the pair's current with the beta multiplier's spread.
+     - budget
+     - ib1 is one PTAT unit and one unit of a VGS across poly, 1.01 uA at tt with a spread of 1.23
+       from ss_cold to ff_hot (1.78 before). The pair takes 2.1 uA a device at tt.
+     - bias_corners: ib1 1.007, 0.926 and 1.136 uA at tt, ss_cold and ff_hot (schematic). Row iq:
+       8.97, 7.79 and 10.61 uA; row iq_mismatch_ff_hot: 9.56 to 11.46 uA over ten samples.
+     - met
+   * - W3
+     - f_s cannot fall, because the falling step is set by it.
+     - fails a row
+     - f_s was kept. The Miller capacitor and nulling resistor were swept against settling at
+       ss_cold and the op-amp's own margin at ff_hot.
+     - Rows settle_rise and settle_fall as T3; row pm1: 72.7, 77.8 and 68.4 degrees; the op-amp
+       alone (signoff/opamp.toml): 68.8, 73.0 and 64.2 degrees, extracted.
+     - met
+   * - W4
+     - The input chopper carries a pair gate between the summing node's island and vcm at each
+       swap, a switched-capacitor leak.
+     - fails a row
+     - lin runs with the chopper in place. With the swap on the rise of p1, the second
+       integrator's Cs2a met x1 on the same edge, the summing node moved with the output, and lin
+       read a bowl of 178 uV at tt. The swap now comes as p2 falls, with the summing node at
+       rest, and the chop clock holds its reset until p1 is high so that the release cannot race
+       that edge.
+     - Row linearity: 11.1, 3.8 and 37.8 uV at tt, ss_cold and ff_hot. A scratch copy with the
+       chopper frozen read 13.5 uV at tt. The rest at ff_hot lies in the q = 1 cycle, as before
+       the chopper (29.2 uV).
+     - pending (linearity at ff_hot)
+   * - W5
+     - A 2^18 record keeps most of the scatter (claimed).
+     - budget
+     - Refuted before the revision by a run; kept: 2^18 decisions with the ideal loop's range on
+       the same record printed beside the figure.
+     - sndr prints sndr_ideal_low_db, sndr_ideal_p10_db, sndr_ideal_mean_db and
+       sndr_ideal_high_db beside sndr_db.
+     - met
 
 Block benches
 -------------

@@ -90,43 +90,56 @@ The figures below are from ngspice with the first op-amp extracted from its layo
 Magic through signoff) and every other block on its schematic. The corners are the
 specification's: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
 and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The rows with a limit come from
-`signoff run signoff/cumbra.toml` on a clean clone, the same run that `make test` makes, and each
-names its bench in benches/.
+`signoff run signoff/cumbra.toml` (the run of this version in build/, on 6 cores beside the
+transistor tone), the same run that `make test` makes, and each names its bench in benches/.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| bitstream mean error, 128 bits at -0.6, +0.1, +0.5 FS | at most 3 % FS | 2.19 | 2.19 | 2.19 | mod |
-| active supply current | at most 60 uA at tt | 30.1 | | | mod |
+| SNDR at -3 dBFS, 2^18 decisions (model) | at least 80 dB | **79.50** | **79.41** | **79.00** | sndr |
+| model against transistors, 128-bit means at -0.6, +0.1, +0.5 FS | at most 2 % FS | 1.56 | 1.56 | 0.00 | agree |
+| bitstream mean error, 128 bits at -0.6, +0.1, +0.5 FS | at most 3 % FS | 2.19 | 1.56 | 0.94 | mod |
+| active supply current | at most 60 uA at tt | 34.4 | | | mod |
 | enable to data-valid | at most 10 us | 9.76 | 9.76 | 9.76 | wake |
 | bias current error at data-valid | at most 2 % | < 0.01 | < 0.01 | < 0.01 | wake |
-| first-integrator output from its reset level at data-valid | at most 10 mV | 0.10 | 0.23 | 3.37 | wake |
-| second-integrator output from its reset level at data-valid | at most 10 mV | 0.23 | 0.18 | 3.13 | wake |
-| power-down current, supply, vcm, references and input | at most 200 nA | 1.7 | 1.1 | 11.1 | pd |
+| first-integrator output from its reset level at data-valid | at most 10 mV | 0.20 | 0.77 | 3.94 | wake |
+| second-integrator output from its reset level at data-valid | at most 10 mV | 0.11 | 0.18 | 1.39 | wake |
+| power-down current, supply, vcm, references and input | at most 200 nA | 2.2 | 1.3 | 13.1 | pd |
 | bias current after a slow ramp over that after an en edge | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup |
-| first-integrator slew, rising | at least 5 V/us | 41.6 | 20.6 | 56.7 | integ |
-| first-integrator slew, falling | at least 5 V/us | 232 | 38.9 | 278 | integ |
-| settling to 1 mV of a 0.4 V step, rising | at most 250 ns | 183 | 243 | 137 | integ |
-| settling to 1 mV of a 0.4 V step, falling | at most 250 ns | 145 | 185 | 101 | integ |
-| first-integrator step, rising (own row) | 0.396 to 0.404 V | 0.4020 | 0.4004 | 0.4010 | integ |
-| first-integrator step, falling (own row) | -0.404 to -0.396 V | -0.3990 | -0.4009 | -0.3999 | integ |
-| op-amp quiescent current | at most 12 uA | 7.09 | 4.85 | 9.83 | integ |
-| phase margin, first integrator, phase 2 | at least 60 deg | 73.0 | 75.1 | 70.8 | pm |
-| phase margin, second integrator, phase 2 | at least 60 deg | 99.0 | 98.9 | 99.3 | pm |
-| phase margin, first integrator, phase 1 (own row) | at least 60 deg | 94.1 | 95.7 | 91.2 | pm |
+| first-integrator slew, rising | at least 5 V/us | 25.1 | 7.4 | 33.4 | integ |
+| first-integrator slew, falling | at least 5 V/us | 154 | 28.6 | 188 | integ |
+| settling to 1 mV of a 0.4 V step, rising | at most 250 ns | 190 | 132 | 170 | integ |
+| settling to 1 mV of a 0.4 V step, falling | at most 250 ns | 181 | 227 | 130 | integ |
+| first-integrator step, rising (own row) | 0.396 to 0.404 V | 0.4003 | 0.3976 | 0.3990 | integ |
+| first-integrator step, falling (own row) | -0.404 to -0.396 V | -0.3997 | -0.4027 | -0.4001 | integ |
+| op-amp quiescent current | at most 12 uA | 8.97 | 7.79 | 10.61 | integ |
+| phase margin, first integrator, phase 2 | at least 60 deg | 72.7 | 77.8 | 68.4 | pm |
+| phase margin, second integrator, phase 2 | at least 60 deg | 99.1 | 98.9 | 99.3 | pm |
+| phase margin, first integrator, phase 1 (own row) | at least 60 deg | 106.2 | 110.6 | 100.7 | pm |
 | phase margin, second integrator, phase 1 (own row) | at least 60 deg | 112.2 | 111.0 | 113.3 | pm |
-| first-op-amp noise, in band and sampled, input-referred (own row) | at most 8 uV | **23.2** | **20.7** | **25.9** | opamp_noise |
-| first-integrator charge against vin, worst deviation from a line (own row) | at most 20 uV | 14.4 | 7.8 | **29.2** | lin |
+| first-op-amp noise, chopped estimate, input-referred (own row) | at most 8 uV | **12.49** | **10.57** | **14.38** | sndr |
+| offset behind the input chopper, rejection by chopping (own row) | at least 30 dB | 52.2 | 63.2 | 48.1 | chop |
+| first-integrator charge against vin, worst deviation from a line (own row) | at most 20 uV | 11.1 | 3.8 | **37.8** | lin |
 
-At ss, 1.62 V, 85 C (`--corner ss_cold --at temp=85`, own rows) the steps are +0.3992 and
--0.4036 V and the falling slew is 111 V/us. The integ bench's slew figures start after the
-output's quick recovery from the summing node's kick, so the settling rows are the ones that bind
-there. The bold figures miss and stand in signoff/pending with their reasons. The op-amp noise
-does not close within the 12 uA quiescent row with this input stage, as worked out in
-doc/opamp-operating-point.md, and it is the figure that the model's SNDR will rest on. The
-linearity residual at ff_hot is the op-amp's: with an ideal op-amp the same bench reads 0.96 uV.
-The SNDR comes from the model and misses at every corner on that noise (see Model below). The
-model agrees with the transistors within one decision in 128 (agree bench, below). The wake-up
-stretch row of 5 us is printed as unmet, since eight wake cycles give 9.76 us.
+At ss, 1.62 V, 85 C (`--corner ss_cold --at temp=85`, own rows) the steps are +0.3981 and
+-0.4000 V and the falling slew is 61 V/us. The integ bench's slew figures start where the output
+crosses 20 % of its step, which on most edges is still inside its quick recovery from the summing
+node's kick, so the settling rows are the ones that bind. The bold figures miss and stand in
+signoff/pending with their reasons. The first op-amp's noise is now its thermal noise sampled at
+the end of phase 2 (12.09, 10.19 and 13.96 uV of the totals), since chopping leaves about 2 uV of
+flicker in band, and it sets the model's SNDR about 0.5 to 1 dB under 80 dB (see Model below).
+The linearity residual at ff_hot lies in the q = 1 cycle, which reads a bowl of +38 to -36 uV
+over vin. The model agrees with the transistors within one decision in 128 (agree bench, below).
+The wake-up stretch row of 5 us is printed as unmet, since eight wake cycles give 9.76 us.
+
+The integ bench also prints the extremes of the output and of the summing node while each step
+settles (review finding T4). The full-scale plate step of that bench kicks both beyond the rails:
+
+| extreme on the integ bench's steps (V) | tt | ss_cold | ff_hot | ss, 1.62 V, 85 C |
+|---|---|---|---|---|
+| x1 on the rising step, lowest | -0.454 | -0.447 | -0.439 | -0.454 |
+| summing node on the rising step, lowest | -0.290 | -0.260 | -0.273 | -0.287 |
+| x1 on the falling step, highest | 2.249 | 2.182 | 2.265 | 2.151 |
+| summing node on the falling step, highest | 2.079 | 2.035 | 2.097 | 1.982 |
 
 ### Mismatch
 
@@ -134,7 +147,7 @@ Each row below runs ten samples with fixed seeds (`samples = 10` in signoff/cumb
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| op-amp quiescent current | at most 12 uA | 6.51 to 8.08 | | 9.16 to 10.97 | integ |
+| op-amp quiescent current | at most 12 uA | 8.00 to 9.82 | | 9.56 to 11.46 | integ |
 | comparator decision before p2d, 1 mV past its trip point | at least 1 ns | 3.21 to 3.65 | 4.69 to 5.57 | 2.18 to 2.49 | cmp_margin |
 | comparator offset | | -68 to +34 mV | -69 to +34 mV | -68 to +34 mV | cmp_margin |
 
@@ -207,11 +220,16 @@ is 81.8 to 82.9 dB (sndr bench), so the model leaves out nothing that this run c
 
 ![First op-amp layout](doc/opamp-layout.png)
 
-The first op-amp is 84.3 x 101.0 um (layout/opamp.py). `signoff run signoff/opamp.toml` ends in
-SIGNOFF PASS: no DRC errors in KLayout and Magic, an LVS match in netgen, and the op-amp's own
-loop on the extracted netlist at 66.1, 67.8 and 64.0 degrees at tt, ss_cold and ff_hot. The
-input pair, the follower and the mirror loads are interdigitated with dummies, and a planted
-shorted dummy (tests/faults/opamp_shorted_dummy.patch) is caught by LVS.
+The first op-amp with its load chopper is 90.5 x 106.2 um (layout/opamp.py).
+`signoff run signoff/opamp.toml` ends in SIGNOFF PASS: no DRC errors in KLayout and Magic, an LVS
+match in netgen, and the op-amp's own loop on the extracted netlist at 68.8, 73.0 and 64.2 degrees
+at tt, ss_cold and ff_hot (a scratch copy of this version, `signoff run signoff/opamp.toml -j 2`).
+Rows are stacked from the bottom: the input pair and the follower interleaved in one strip of 3/2
+fingers with end dummies, the load chopper's NMOS and PMOS rows, each the same after a half turn
+with a and b swapped, the mirror loads interleaved with dummies beside the output PMOS, the
+pseudo-resistors, the output NMOS under the capacitors, and the capacitors and the nulling
+resistor. A planted shorted dummy (tests/faults/opamp_shorted_dummy.patch) is caught by LVS. The
+input chopper and the chop clock stay on their schematics, like every switch.
 
 ### Sequencer flow
 
@@ -293,95 +311,130 @@ and the top cumbra_model.sv, which instantiates the sequencer's own RTL (rtl/seq
 unchanged) so that clk, en, rst_int, rst_cmp, dv and dout are the sequencer's. The testbench
 cumbra_model_tb.sv drives a tone or a DC level and writes the decisions after dv in the record
 format of model/sndr.py. Voltages are taken from vcm and pass between modules through
-$realtobits.
+$realtobits. The loop's ideal difference equations, with no circuit in them, are in model/ideal.py.
 
 At the end of each phase 2 an integrator conserves the charge of its summing node's island:
 
-    Ci x[n+1] - Ctot e(x[n+1]) = Ci x[n] - (Ci + Cp) e(x[n]) + Cs (w[n] - b[n]) - Cdac v[n]
+    Ci x[n+1] - Ctot e_s(x[n+1]) = Ci x[n] - (Ci + Cp) e_s(x[n]) + Cs (w[n] - b[n]) - Cdac v[n]
 
 Here w is the level sampled in phase 1 (vin, or x1 for the second integrator), b is the sampling
 capacitor's bottom plate in phase 2 (v for the shared Cs1, vcm for Cs2a), Cdac is Cs2b in the
-second integrator and nothing in the first, Ctot = Ci + Cp + Cs + Cdac, and e(x) is the op-amp's
-summing-node level against its output, a cubic that holds the finite gain and its curvature.
-Four fixed-point steps solve the equation. The output then slews and settles over the phase-2
-window, and phase 1 recovers all of the remaining error but the sampling capacitors' share,
-Cs/Ctot, which is the charge that stays on them.
+second integrator and nothing in the first, Ctot = Ci + Cp + Cs + Cdac, and e_s(x) is the op-amp's
+summing-node level against its output in chop state s, a cubic that holds the offset, the finite
+gain and its curvature. Four fixed-point steps solve the equation. The output then slews and
+settles over the phase-2 window, and phase 1 recovers all of the remaining error but the sampling
+capacitors' share, Cs/Ctot, which is the charge that stays on them.
+
+The first op-amp is chopped at f_s/2. Its state s is straight at the reset's release, so the first
+phase 2 runs straight, and it changes as each phase 2 ends, after Cs1's top plate has left the
+summing node. The island keeps its charge through the swap, so the output moves to the x' that solves
+
+    Ci x' - (Ci + Cp) e_s'(x') = Ci x - (Ci + Cp) e_s(x)
+
+and the second integrator samples x'. The part of the offset that changes sign with the state
+therefore stays on x1 as a square wave at f_s/2, and only the mean of the two states' offsets
+acts as an input offset. The second op-amp is not chopped and has one cubic.
 
 | effect | how the model holds it | parameters and the deck that makes them |
 |---|---|---|
-| capacitors | the charge equation above | Cs1, Ci1, Cs2a, Cs2b, Ci2 from the MIM instances of circuits/integrator.spice at the corner (noise.sp, AC) |
+| capacitors | the charge equation above | Cs1 (two units), Ci1 (eight units), Cs2a, Cs2b and Ci2, each the sum of the MIM instances of circuits/integrator.spice on its two nodes, at the corner (noise.sp, AC) |
 | summing-node parasitic | Cp in the island | each integrator's feedback factor in phase 2, Cp = Ci/beta - Ci - Cs (noise.sp) |
-| finite gain | e(x), fitted over +-0.4 V | each op-amp in inverting unity gain through 1 Gohm, output swept over +-0.45 V (gain.sp) |
-| class AB slewing and settling | per integrator and edge, a slew rate, then a time constant | a 0.2 V step of x1 and a 0.1 V step of x2 each way on the integrators with their switches, clock generator and bias (steps.sp) |
+| offset and finite gain | e_s(x), fitted over +-0.4 V, one cubic for each chop state of the first op-amp | each op-amp in inverting unity gain through 1 Gohm, output swept over +-0.45 V, the first op-amp once straight and once with its inputs and chop lines crossed (gain.sp) |
+| chopper | the state s, straight at the reset's release and swapped at each phase 1, with the island's charge kept through the swap | the two cubics above |
+| class AB slewing and settling | per integrator and edge, a slew rate, then a time constant | a 0.2 V step of x1 and a 0.1 V step of x2 each way, in the second and third straight phase 2 after the reset's release, on the integrators with their switches, chopper, clock generator and bias (steps.sp) |
 | kT/C | 2kT/C a cycle on Cs1, Cs2a and Cs2b, for sampling and transfer | the capacitors above and the corner's temperature |
-| first op-amp noise | one draw a cycle added to the sampled vin | .noise of the first integrator in phase 2 (noise.sp), in band and sampled as in opamp_noise |
+| first op-amp noise | one white draw a cycle added to the sampled vin, with the chopped estimate's in-band power | .noise of the first integrator in phase 2 with the op-amp held straight (noise.sp): the thermal parts from 20 Hz to 4 kHz, the flicker density near 512 kHz times 3980 Hz, and the output noise from 1 kHz to 1 GHz times beta over sqrt(OSR) |
 | comparator offset | the decision threshold | the trip points after a 0 and after a 1, bisected to 0.5 mV (offset.sp) |
-| wake-up | the power-down level, the approach to the reset level at the op-amp's slew and settling, the step when the reset switch opens, and the bias current over its final value | steps.sp, from power-down with en 5 ns after a rising edge and the reset released four cycles later |
+| wake-up | the power-down level, the approach to the reset level at the op-amp's slew and settling, the step when the reset switch opens, and the bias current over its final value | steps.sp, from power-down with en 5 ns after a rising edge and the reset released four cycles later, x1's level after the release read two cycles on |
 
 The slew rate and time constant of each edge are the pair whose step reaches half its size and
 comes within 1 mV at the times the transistors take. Where the transistors' tail is slower than
-any such pair allows, the edge is taken as linear. The op-amp's in-band noise is drawn white,
-with the power that .noise gives from 20 Hz to 4 kHz. A 1/f shape would put about a fifth of that
-power below 62.5 Hz, inside the DC lobe that the SNDR measurement sets aside, so the white draw is
-the pessimistic choice. Every draw is $dist_normal with a fixed seed (SIGNOFF_SEED, or 1).
+any such pair allows, the edge is taken as linear. The edges are measured after one cycle in
+each chop state, because the chopper's switches have no boost until they have been open once.
+For the same reason the first integrator's level after the release is read where the second
+straight phase 2 starts (the two cycles before it add no charge), so that it holds the chopper's
+first swap. steps.sp also prints the first phase 2 after the release (x1_first_mv, step1_first_v
+and settle1_first_ns, a 0.1 V step), which the model does not carry.
+
+.noise sees one operating point and no chopping, so the deck lists every device's noise with its
+parts and benches/sndr.py adds them up. A MOSFET's flicker is its 1overf part and its thermal
+noise every other part (id, rd, rs and the body resistances), and a resistor's thermal noise is
+its own. The thermal parts are summed from 20 Hz to 4 kHz. The flicker of the input pair and of
+the mirror loads, which the chopper moves, is summed from 510 to 514 kHz and scaled to the band's
+3980 Hz. The bench finds those devices in the netlist by their gates on inp, inn and gl, so it
+finds them in the extracted op-amp too, whose devices are renumbered. Every other device (the
+follower, the bias branches and the output stage) keeps its own flicker from 20 Hz to 4 kHz. Each
+sum is referred to the input with the gain of the same run (inoise over onoise). Every term is
+white in band but that last flicker, which the model draws white with the same power, the
+pessimistic choice. The bench prints the six largest sources with both of their flicker figures.
+The own row opamp_noise_total reads this estimate (sndr.vn_total_uv), and benches/opamp_noise.sp
+is the op-amp's own design bench, which splits the input-referred density instead. Every draw is
+$dist_normal with a fixed seed (SIGNOFF_SEED, or 1).
 
 The model leaves out the second op-amp's noise, which the first integrator shapes, the switches'
-charge injection other than at the reset's release, the input switch's charge from the source,
-the references' settling, x1's loading by Cs2a in phase 1, the comparator's hysteresis and
-metastability, and every memory of the op-amp's slow internal nodes. The last is what the lin
-bench points at, so the model does not show that residual. The agree bench compares the model's
-decisions with the transistors' at three DC inputs (below).
+charge injection other than at the reset's release, the chopper's charge injection and the
+charge that each swap moves between the island and vcm through the pair's gates, the input
+switch's charge from the source, the references' settling, x1's loading by Cs2a in phase 1, the
+comparator's hysteresis and metastability, and every memory of the op-amp's slow internal nodes.
+The last is what the lin bench points at, so the model does not show that residual. The agree
+bench compares the model's decisions with the transistors' at three DC inputs (below).
 
 ### The sndr bench
 
 `signoff sim signoff/cumbra.toml sndr --corner CORNER --samples 0` runs benches/sndr.py, which
 writes the four decks of benches/sndr/ into the run folder with the corner's header and the
-cells' netlists (the first op-amp extracted), runs steps.sp on one core while noise.sp, gain.sp
-and offset.sp run on the other, and prints every parameter. It then compiles the model with the
-parameters as an include, runs it at 1 kHz for 65536 decisions after dv at ten amplitudes from
--1 to -40 dBFS and once at -3 dBFS with the noise off, and takes each SNDR with model/sndr.py
-(Blackman-Harris window, 4 kHz band). It exits non-zero when a simulation, a measurement or a
-model run fails.
+cells' netlists, runs steps.sp on one core while noise.sp, gain.sp and offset.sp run on the other,
+and prints every parameter. It then compiles the model with the parameters as an include, runs
+it at 1 kHz for 2^18 decisions after dv at ten amplitudes from -1 to -40 dBFS and once at -3 dBFS
+with the noise off, two runs at a time, and takes each SNDR with model/sndr.py (Blackman-Harris
+window, 4 kHz band). Beside sndr_db it prints the range of the ideal loop on a record of the same
+length, tone and window, over 40 fixed-seed draws of tone phase, start state (10 mV) and offsets
+(1 mV at the input, 2 mV at the comparator): the lowest, the 10th percentile, the mean and the
+highest. The same draws give the range that benches/tone.py prints on its own record. The bench
+exits non-zero when a simulation, a measurement, a listing of the noise deck or a model run fails.
 
 ### Model figures
 
-Every figure below is from the model, with parameters from `signoff sim signoff/cumbra.toml sndr
---corner CORNER --samples 0 -j 1` (first op-amp extracted, every other block on its schematic).
+Every figure below is from the model, with parameters from the sndr bench within `signoff run
+signoff/cumbra.toml` (the run of this version, first op-amp extracted, every other block on its
+schematic, Cs1 = 3 pF).
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SNDR at -3 dBFS (dB) | at least 80, stretch 86 | **76.44** | **77.43** | **75.49** |
-| SNDR at -6 dBFS (dB) | | 74.62 | 75.63 | 74.09 |
-| SNDR at -40 dBFS (dB) | | 40.90 | 41.62 | 40.01 |
-| peak SNDR over the sweep (dB) | | 76.44 | 77.43 | 75.76 |
-| amplitude of the peak (dBFS) | | -3 | -3 | -4 |
-| SNDR at -3 dBFS with every noise source off (dB) | | 81.81 | 81.89 | 82.89 |
-| third harmonic at -3 dBFS (dBc) | | -84.4 | -83.7 | -84.4 |
-| first op-amp noise, in band and sampled (uV) | | 23.23 | 20.66 | 25.87 |
-| kT/C of Cs1 in band (uV) | | 6.57 | 5.46 | 7.63 |
-| first op-amp DC gain (dB) | | 80.8 | 79.3 | 81.0 |
-| x1 step, rising and falling, settled to 1 mV (ns) | | 110, 70 | 153, 132 | 97, 72 |
-| x2 step, rising and falling, settled to 1 mV (ns) | | 174, 183 | 235, 245 | 125, 139 |
+| SNDR at -3 dBFS, 2^18 decisions (dB) | at least 80, stretch 86 | **79.50** | **79.41** | **79.00** |
+| ideal loop at -3 dBFS over 40 draws: lowest, 10th percentile, mean, highest (dB) | | 81.51, 81.79, 82.12, 82.66 | the same | the same |
+| SNDR at -6 dBFS (dB) | | 79.09 | 79.45 | 77.88 |
+| SNDR at -40 dBFS (dB) | | 44.92 | 46.20 | 44.30 |
+| peak SNDR over the sweep (dB) | | 80.10 | 80.04 | 79.04 |
+| amplitude of the peak (dBFS) | | -4 | -5 | -4 |
+| SNDR at -3 dBFS with every noise source off (dB) | | 82.09 | 81.15 | 82.44 |
+| second and third harmonics at -3 dBFS (dBc) | | -101.6, -84.0 | -87.7, -84.5 | -99.8, -83.7 |
+| first op-amp noise: thermal, flicker, sampled, total (uV) | | 2.37, 2.05, 12.09, 12.49 | 2.04, 1.94, 10.19, 10.57 | 2.60, 2.28, 13.96, 14.38 |
+| kT/C of Cs1 in band (uV) | | 4.64 | 3.86 | 5.40 |
+| first op-amp offset, straight, crossed and residual (uV) | | -12.2, -12.5, -12.4 | -122.6, -122.6, -122.6 | 89.9, 89.6, 89.7 |
+| first op-amp DC gain (dB) | | 74.5 | 74.2 | 73.5 |
+| x1 step, rising and falling, settled to 1 mV (ns) | | 122, 90 | 370, 170 | 106, 75 |
+| x2 step, rising and falling, settled to 1 mV (ns) | | 175, 184 | 251, 251 | 126, 140 |
+| first phase 2 after the release: x1 step (V) and settling (ns) | | 0.1006, 190 | 0.1691, 467 | 0.0995, 136 |
 | comparator offset (mV) | | 0.50 | 0.50 | 1.50 |
 | enable to dv (us) | | 9.761 | 9.761 | 9.761 |
-| bench time, one corner on two cores of a shared machine (min:s) | | 1:36 | 1:42 | 1:40 |
 
-The SNDR misses the specification's 80 dB at every corner, and the cause is the first op-amp's
-noise, the figure that already misses its own 8 uV row. With every noise source off the model
-reads 81.8 to 82.9 dB, the ideal loop's own limit, so finite gain, settling and offsets cost
-nothing that shows. Runs of the tt model by hand, with only the op-amp's noise changed, read 81.67,
-80.61, 79.82 and 78.82 dB for 0, 5, 8 and 13 uV, so the row needs the op-amp under about 7 uV.
-The 86 dB stretch row lies above the ideal loop's limit and stays printed as unmet. One record
-scatters by a few tenths of a decibel: at tt the same model read 76.17 to 76.77 dB for
-amplitudes within 0.003 dB of -3 dBFS. With the noise off, the ideal loop's SNDR at -3 dBFS moves between 80.7 and
-82.9 dB with the tone's phase, so the quiet figure is not a row.
+At every corner the SNDR rests on the sampled term of the first op-amp's noise, since chopping
+leaves about 2 uV of flicker in band. With every noise source off the model reads 82.1, 81.2 and
+82.4 dB, inside or near the ideal loop's range, so finite gain, settling and offsets cost little.
+At ss_cold the rising 0.2 V step of x1 overshoots by about 40 mV and reaches 1 mV only after
+370 ns (steps.sp). The fit of a slew rate and a time constant to it gives a slow edge, which the
+model turns into a second harmonic of -87.7 dBc, while the transistors are settled well inside the
+472 ns window, so that part of the ss_cold figure is the fit's. The nominal devices give the first
+op-amp a systematic offset that the chopper does not move (the two states' offsets agree), so only
+mismatch offset is chopped. A record of 2^18 decisions still scatters by a few tenths of a
+decibel: a tt model read 79.65 and 80.16 dB for amplitudes that differ by a rounding of the last
+digit. The sndr bench takes about 4 to 6 minutes a corner on two cores.
 
-The planted fault tests/faults/ci1_unit_missing.patch leaves one of Ci1's four units out. The
-model then reads a1 = 0.333 and 73.80 dB at tt (75.20 dB with the noise off), and integ, the
-shortest bench that catches it, reads a rising step of 0.535 V against the 0.396 to 0.404 V of
-its own row, 0.533 to 0.535 V at the three corners. Since the sndr row misses without the fault,
-the fault is aimed at integ's step row (`signoff sim` on a patched copy at tt for both benches,
-and the faulted run of `signoff run signoff/cumbra.toml --only faults` for integ).
+Only the residual offset of the first op-amp reaches the loop's input. Runs by hand of an earlier
+tt model (schematic op-amp) with a square wave of 1 and 5 mV added to the two states' offsets read
+80.12 and 80.21 dB against 80.16 dB without it (81.86 to 82.26 dB with the noise off), so the
+one-bit quantizer folds nothing of it into the band that a record of 2^18 decisions can resolve.
 
 ### The agree bench
 
@@ -395,14 +448,14 @@ means, in percent of full scale, where one decision is 1.56 %.
 
 | figure (model against extracted) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ones of 128 at -0.6 FS, model and transistors | | 26, 26 | 26, 27 | 26, 27 |
-| ones of 128 at +0.1 FS, model and transistors | | 70, 71 | 70, 70 | 70, 71 |
-| ones of 128 at +0.5 FS, model and transistors | | 95, 96 | 95, 96 | 95, 96 |
-| worst difference of the means (% FS) | at most 2 | 1.56 | 1.56 | 1.56 |
+| ones of 128 at -0.6 FS, model and transistors | | 26, 27 | 26, 26 | 26, 26 |
+| ones of 128 at +0.1 FS, model and transistors | | 71, 71 | 70, 71 | 71, 71 |
+| ones of 128 at +0.5 FS, model and transistors | | 96, 96 | 95, 95 | 96, 96 |
+| worst difference of the means (% FS) | at most 2 | 1.56 | 1.56 | 0.00 |
 
-The runs took about 10 minutes a corner on two cores with the transistor tone on three more
-(`signoff sim ... agree --corner tt`, then ss_cold and ff_hot side by side). The model and the
-transistors differ by at most one decision in 128 at every input and corner.
+These figures are from the sign-off run of this version (`signoff run signoff/cumbra.toml`, on
+six cores beside the transistor tone). The model and the transistors differ by at most one
+decision in 128 at every input and corner.
 
 ## Running it
 
@@ -460,14 +513,14 @@ rtl/ and the op-amp's layout, and calls `make test`.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf blocks: opamp, opamp2, bias, clkgen, bsw, tgate, sw, comparator, refsw, inv |
+| cells/ | leaf blocks: opamp, opamp2, bias, clkgen, chopgen, chopper, bsw, tgate, sw, comparator, refsw, inv |
 | circuits/ | the integrators, split into their switch networks and op-amps, and the analog top |
 | benches/ | ngspice decks, one per bench, the tone's post script, the sndr and agree benches (sndr.py and agree.py, their decks in sndr/ and agree/) and the crossings' configuration |
 | layout/ | the op-amp's layout script and the script that draws its picture |
-| model/ | the real-number model (SystemVerilog, for Icarus) and the SNDR measurement (sndr.py, NumPy) |
+| model/ | the real-number model (SystemVerilog, for Icarus), the SNDR measurement (sndr.py, NumPy) and the loop's ideal difference equations (ideal.py) |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | flow/ | the sequencer's OpenROAD-flow-scripts configuration, SDC, run script and report |
 | logic/ | the sequencer's testbench around the model, its reset test and their run script |
 | signoff/ | the sign-off configurations, the specification's locked limits and the pending list |
-| tests/ | the SNDR module's unit tests, their inputs (cases/) and the planted faults (faults/) |
+| tests/ | unit tests of the SNDR measurement, the ideal loop and the sndr bench's noise estimate, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | the datasheet and its plots (plots.py), the review table, the design notes and the op-amp's operating point |

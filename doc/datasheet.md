@@ -2,7 +2,7 @@
 
 Cumbra is a second-order, single-bit, switched-capacitor delta-sigma modulator for the microphone
 channel of a voice codec, on SKY130. It samples at 1.024 MHz and converts a 4 kHz band at an
-oversampling ratio of 128. The analog core draws 30 uA while it converts, is powered down when
+oversampling ratio of 128. The analog core draws 34 uA while it converts, is powered down when
 en is low, and raises data-valid 9.76 us after en rises. You supply the clock, the references
 and the common mode, and you take a one-bit stream (dout) with a data-valid flag (dv) for your
 decimation filter.
@@ -10,8 +10,10 @@ decimation filter.
 The loop is the Boser-Wooley structure with both integrator states halved (a1 = 0.25, a2 = 0.5,
 b2 = 0.25), so its noise transfer function is (1 - z^-1)^2. Both integrator op-amps have a class
 AB input stage: a flipped voltage follower holds the input pair's common source, and a CMOS
-common-mode detector drives it, so the op-amps slew far beyond their quiescent current. Every
-switch whose terminals leave the 0.7 to 1.1 V window is a bootstrapped NMOS.
+common-mode detector drives it, so the op-amps slew far beyond their quiescent current. The first
+op-amp is chopped at 512 kHz, which moves its flicker noise and offset out of the band, and its
+sampling capacitor is 3 pF. Every switch whose terminals leave the 0.7 to 1.1 V window is a
+bootstrapped NMOS.
 
 Every figure below says whether it comes from the model, from the schematic, or from the
 extracted layout of the first op-amp (with every other block on its schematic), and names the
@@ -53,26 +55,28 @@ ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | source and run |
 |---|---|---|---|---|---|---|
-| SNDR in 4 kHz | 1 kHz, -3 dBFS, 65536 points | **76.4** | **77.4** | **75.5** | at least 80 dB | model, sndr bench |
-| SNDR in 4 kHz | 1 kHz, -6 dBFS | 74.6 | 75.6 | 74.1 | | model, sndr bench |
-| SNDR in 4 kHz | 1 kHz, -40 dBFS | 40.9 | 41.6 | 40.0 | | model, sndr bench |
-| peak SNDR | over -1 to -40 dBFS | 76.4 at -3 | 77.4 at -3 | 75.8 at -4 | | model, sndr bench |
-| SNDR, noise-free transistors | 1 kHz, -3 dBFS, 4096 points | 81.7 | 76.3 | 81.0 | | extracted, make tone |
-| model against transistors | 128-bit means at -0.6, +0.1, +0.5 FS | 1.56 | 1.56 | 1.56 | at most 2 % FS | model and extracted, agree bench |
-| bitstream mean error | 128 bits at -0.6, +0.1, +0.5 FS | 2.19 | 2.19 | 2.19 | at most 3 % FS | extracted, mod bench |
-| active supply current | converting | 30.1 | | | at most 60 uA | extracted, mod bench |
-| power-down current | supply, vcm, references and input | 1.7 | 1.1 | 11.1 | at most 200 nA | extracted, pd bench |
+| SNDR in 4 kHz | 1 kHz, -3 dBFS, 2^18 points | **79.5** | **79.4** | **79.0** | at least 80 dB | model, sndr bench |
+| SNDR in 4 kHz | 1 kHz, -6 dBFS | 79.1 | 79.5 | 77.9 | | model, sndr bench |
+| SNDR in 4 kHz | 1 kHz, -40 dBFS | 44.9 | 46.2 | 44.3 | | model, sndr bench |
+| peak SNDR | over -1 to -40 dBFS | 80.1 at -4 | 80.0 at -5 | 79.0 at -4 | | model, sndr bench |
+| model against transistors | 128-bit means at -0.6, +0.1, +0.5 FS | 1.56 | 1.56 | 0.00 | at most 2 % FS | model and extracted, agree bench |
+| bitstream mean error | 128 bits at -0.6, +0.1, +0.5 FS | 2.19 | 1.56 | 0.94 | at most 3 % FS | extracted, mod bench |
+| active supply current | converting | 34.4 | | | at most 60 uA | extracted, mod bench |
+| power-down current | supply, vcm, references and input | 2.2 | 1.3 | 13.1 | at most 200 nA | extracted, pd bench |
 | enable to data-valid | en just after a rising clock edge | 9.76 | 9.76 | 9.76 | at most 10 us | extracted, wake bench |
-| first-op-amp noise | in band and sampled, input-referred | **23.2** | **20.7** | **25.9** | at most 8 uV (own row) | extracted, opamp_noise bench |
-| first-op-amp quiescent current | | 7.09 | 4.85 | 9.83 | at most 12 uA | extracted, integ bench |
-| first-integrator settling | 0.4 V step to 1 mV, rising and falling | 183, 145 | 243, 185 | 137, 101 | at most 250 ns | extracted, integ bench |
-| phase margin | first and second integrator, phase 2 | 73.0, 99.0 | 75.1, 98.9 | 70.8, 99.3 | at least 60 deg | extracted, pm bench |
+| first-op-amp noise | chopped estimate, input-referred | **12.5** | **10.6** | **14.4** | at most 8 uV (own row) | extracted, sndr bench |
+| first-op-amp quiescent current | | 8.97 | 7.79 | 10.61 | at most 12 uA | extracted, integ bench |
+| first-integrator settling | 0.4 V step to 1 mV, rising and falling | 190, 181 | 132, 227 | 170, 130 | at most 250 ns | extracted, integ bench |
+| phase margin | first and second integrator, phase 2 | 72.7, 99.1 | 77.8, 98.9 | 68.4, 99.3 | at least 60 deg | extracted, pm bench |
+| offset rejection by chopping | 20 mV behind the input chopper, six cycles | 52.2 | 63.2 | 48.1 | at least 30 dB (own row) | extracted, chop bench |
 
-Bold figures miss their limit. The model's SNDR rests on the first op-amp's noise of 21 to
-26 uV: with every noise source off the model reads 81.8 to 82.9 dB, and the 80 dB limit needs
-that noise below about 7 uV, which the op-amp's input stage does not reach within its 12 uA.
-The transistor tone is noise-free, since ngspice's devices are silent in a transient, so it shows
-the circuit's distortion and the loop's own shaping against the ideal loop on the same record.
+Bold figures miss their limit. All figures are from the sign-off run of this version
+(`signoff run signoff/cumbra.toml`). The model's SNDR rests on the first op-amp's thermal noise
+sampled at the end of phase 2 (10.2 to 14.0 uV of the 10.6 to 14.4 uV): with every noise source
+off the model reads 82.1, 81.2 and 82.4 dB. The peak over the amplitude sweep reaches 80.1 and
+80.0 dB at tt and ss_cold, at -4 and -5 dBFS. The transistor tone is noise-free, since ngspice's
+devices are silent in a transient, so it shows the circuit's distortion and the loop's own
+shaping against the ideal loop on the same record.
 
 The model and the transistors compare as follows at -3 dBFS. The transistor tone has 4096 points
 with a Hann window (make tone), and the model 65536 points with a Blackman-Harris window and its
@@ -114,24 +118,26 @@ at once (dv low, dout low), and the count starts again from zero when both are h
 | first valid dout | on the edge after dv | |
 
 At data-valid the bias current is within 0.01 % of its final value and both integrators are within
-3.4 mV of their reset levels at every corner (extracted, wake bench).
+3.9 mV of their reset levels at every corner (extracted, wake bench).
 
 ![Wake-up at tt](wake-up.png)
 
 ## Power-down
 
 With en low the bias block and both op-amps are off, the clock generator stops in phase 1, and
-the sequencer holds both integrators in reset. The analog core then draws 1.7, 1.1 and 11.1 nA
+the sequencer holds both integrators in reset. The analog core then draws 2.2, 1.3 and 13.1 nA
 from the supply, common mode, references and input together at tt, ss_cold and ff_hot (extracted,
 pd bench). The clock may keep running. Every switch is boosted again from the first full cycle
 after en rises, well inside the ten-cycle wake-up, because the switches left closed in phase 1
 lose their boost while the core is off.
+The chop clock rests straight. During the wake-up's reset cycles it runs crossed in each phase 2,
+so that both sides of the input chopper close boosted before the integrators are released.
 
 ## Typical application
 
 Drive vin from the microphone preamplifier through at most 1 kohm, centred on vcm. Generate vcm,
 vrefp and vrefn from a low-impedance reference with at least 100 pF of decoupling each, since the
-sampling capacitor (1.5 pF) draws its charge from them every cycle. Clock the modulator from a
+sampling capacitor (3 pF) draws its charge from them every cycle. Clock the modulator from a
 1.024 MHz clock with clean edges, and feed dout and dv to a sinc or CIC decimator of third order or
 higher followed by a half-band filter to 8 kHz. Ignore dout while dv is low. To save power between
 voice frames, take en low; the output is valid again ten clock cycles after en returns.
@@ -145,8 +151,8 @@ bench), and its loop gain in the integrator (opamp_loop bench):
 
 ![Op-amp loop gain](opamp-loop.png)
 
-The first op-amp is drawn in 84.3 x 101.0 um and passes DRC in KLayout and Magic and LVS in netgen
-(`signoff run signoff/opamp.toml`).
+The first op-amp, with its load chopper, is drawn in 90.5 x 106.2 um and passes DRC in KLayout and
+Magic and LVS in netgen (`signoff run signoff/opamp.toml`).
 
 ![First op-amp layout](opamp-layout.png)
 
