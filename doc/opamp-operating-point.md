@@ -87,8 +87,8 @@ straight copy, schematic).
 | XMPO (output pmos) | 4/0.5, 4 | 4.2 uA | the loads' finger at the loads' gate voltage |
 | XMNO (output nmos) | 32/1, 16 | 4.2 uA | sixteen 0.25 uA fingers of the bias diode |
 | XCB (nmos gate coupling) | 22 x 22 um MIM | | about three times the nmos gate |
-| XCC (Miller) | 22 x 22 um MIM | | about 1 pF, for 4.4 MHz at ss_cold |
-| XRZ (nulling) | res_high_po_0p35, L = 20 | | about 21 kohm, zero just above the output pole |
+| XCC (Miller) | 21 x 21 um MIM | | about 0.9 pF, for a loop near 5 MHz at ss_cold |
+| XRZ (nulling) | res_high_po_0p35, L = 27 | | about 28 kohm, zero near the output pole, damps the rising step at ss_cold |
 
 The load chopper is made of transmission gates. Pmos switches alone, as first wired, could not
 pass the drain that drops to the common source while slewing, so x stayed near 0.73 V and the
@@ -97,9 +97,10 @@ integrator's rising step read 34 mV at tt.
 The input chopper keeps its bootstrapped switches, since the summing node kicks beyond both rails.
 Each has a minimum transmission gate beside it, because a bootstrapped switch that was held closed
 from power-up has no boost, and at ss_cold it left the op-amp's inputs floating through the reset.
-The chop clock now opens the straight switches while p2 is high in reset, so every release closes
-them with a boost, but the keepers stay: without them the sampled noise rose by 0.3 % (10.12 to
-10.15 uV at ss_cold) and the operating point at ss_cold lost its DC path to the op-amp's inputs.
+The chop clock now runs crossed while p2 is high in reset, so both sides close with a boost
+before every release and the inputs always have a DC path. The keepers stay: without them the
+sampled noise rose by 0.3 % (10.12 to 10.15 uV at ss_cold, schematic) and a simulation that starts
+at ss_cold lost its DC path to the op-amp's inputs.
 
 ## Reset across Ci1
 
@@ -148,53 +149,62 @@ Over phase 1, Ci1's charge (x1 - inn) moves by +1.7 mV in the first cycle after 
 there is no swap, whatever vin is. After a swap it moves by +3.1 mV with x1 at 0.70 V and by
 +0.6 mV with x1 at 1.11 V, and all of it within 10 ns of the edge.
 
-The remedy is in the chop clock. Its slave latch, now open while p1 is high, should be open while
-p2 is low, so that the swap follows p2's fall into the non-overlap gap, before p1d moves Cs2a onto
-x1. Cs1 is then already off the summing node, and x1 has all of phase 1 to recover before Cs2a
-samples it. The pseudo-resistors and the keepers play no part.
+The remedy is in the chop clock. Its slave latch is now open while p2 is low, so the swap follows
+p2's fall into the non-overlap gap, 0.8 to 1.8 ns after p2 falls and 1.3 to 2.3 ns before p1
+rises (chopgen bench, schematic), before p1d moves Cs2a onto x1. Cs1 is then already off the
+summing node, and x1 has all of phase 1 to recover before Cs2a samples it. Because the integrators'
+reset is released on the same clock edge that ends phase 2, the chop clock holds its own reset
+until p1 rises, so the first phase 2 after the release is always straight. The pseudo-resistors and
+the keepers play no part. With this clock the extracted op-amp reads 11.1, 3.8 and 37.8 uV at tt,
+ss_cold and ff_hot (lin, within the sign-off run of this version); the rest at ff_hot lies in the
+q = 1 cycle, as it did before the chopper.
 
 ## Starting a simulation
 
 The detector node gc has no DC path but the pseudo-resistors, with a time constant of seconds, so
 it keeps whatever charge the simulation starts with. With the master clock low at time zero the
-operating point falls in reset with p2 high, where the chop clock opens both sides of the input
-chopper. The op-amp's inputs and gc then sat near 0.1 V, gc came up 0.1 V short of the inputs once
+operating point falls in reset with p2 high, where an earlier chop clock opened both sides of the
+input chopper. The op-amp's inputs and gc then sat near 0.1 V, gc came up 0.1 V short of the inputs once
 the chopper closed, and the op-amp drew 30.6 uA instead of 10.6 uA (integ bench at ff_hot). The integ, lin
 and chop benches therefore hold the clock high for their first 50 ns, so the operating point falls
 in phase 1 with the chopper straight. The chop bench's held copies get one phase-2 pulse of their
 own at 60 ns, so that their straight switches close with a boost and then stay closed.
 
-In the product the modulator leaves power-down with p1 held and the chopper straight, and gc has
-settled to the inputs' average through the pseudo-resistors. Any bench that starts enabled with the
-clock low meets the same undefined operating point.
+In the product the modulator leaves power-down with the chopper straight, and gc has settled to
+the inputs' average through the pseudo-resistors. The chop clock now runs crossed in reset while p2
+is high, so no operating point leaves the inputs without a DC path, and the benches' first 50 ns
+in phase 1 are kept only as a known start.
 
 ## Measured figures
 
-Every figure is from `signoff sim` on the schematic with `--samples 0` unless marked, with the
-reset T and the keepers in place (runs under build/work/opamp2, r4_BENCH_CORNER; the op-amp's own
-benches opamp_loop from r3, which has no chopper).
+Every figure is from the extracted op-amp (C-only extraction) in its integrators, with every other
+block on its schematic, within `signoff run signoff/cumbra.toml` (the run of this version), and
+the op-amp alone from `signoff run signoff/opamp.toml` on a scratch copy of this version.
 
 | figure | limit | ss_cold | tt | ff_hot | bench |
 |---|---|---|---|---|---|
-| settle_rise_ns, settle_fall_ns | <= 250 | 243, 185 | 198, 132 | 157, 161 | integ |
-| slew_rise_vus, slew_fall_vus | >= 5 | 6.95, 6.40 | 14.8, 140 | 35.4, 7.08 | integ |
-| step_rise_v | 0.396 to 0.404 | 0.3970 | 0.4002 | 0.3992 | integ |
-| step_fall_v | -0.404 to -0.396 | -0.4034 | -0.4002 | -0.4006 | integ |
-| iq_ua | <= 12 | 7.63 | 8.89 | 10.57 | integ |
-| pm1_deg, pm1_hold_deg | >= 60 | 76.1, 107.2 | 70.8, 101.4 | 66.5, 95.8 | pm |
-| pm2_deg, pm2_hold_deg | >= 60 | 98.9, 111.0 | 99.1, 112.2 | 99.3, 113.3 | pm |
-| pm_deg (op-amp alone) | >= 60 | 72.1 | 67.7 | 63.1 | opamp_loop |
-| vn_total_uv | <= 8 | 10.12 | 12.03 | 13.93 | opamp_noise |
-| vn_sampled_uv | | 9.84 | 11.73 | 13.62 | opamp_noise |
-| rejection_db | >= 30 | 58.4 | 71.1 | 61.7 | chop |
-| swap: peak, recovery, residual | | 24.4 mV, 271 ns, 0.3 uV | 29.3 mV, 256 ns, 8.9 uV | 37.9 mV, 321 ns, 3.3 uV | chop |
-| dev_uv | <= 20 | | 177.8 | 121.4 | lin |
-| int1_dev_mv | <= 10 | 7.52 | | | wake |
-| wake_time_us | <= 10 | 9.76 | | | wake |
+| settle_rise_ns, settle_fall_ns | <= 250 | 132, 227 | 190, 181 | 170, 130 | integ |
+| slew_rise_vus, slew_fall_vus | >= 5 | 7.40, 28.6 | 25.1, 154 | 33.4, 188 | integ |
+| step_rise_v | 0.396 to 0.404 | 0.3976 | 0.4003 | 0.3990 | integ |
+| step_fall_v | -0.404 to -0.396 | -0.4027 | -0.3997 | -0.4001 | integ |
+| iq_ua | <= 12 | 7.79 | 8.97 | 10.61 | integ |
+| iq_ua, ten mismatch samples | <= 12 | | 8.00 to 9.82 | 9.56 to 11.46 | integ |
+| pm1_deg, pm1_hold_deg | >= 60 | 77.8, 110.6 | 72.7, 106.2 | 68.4, 100.7 | pm |
+| loop crossover, phase 2 (MHz) | | 4.99 | 5.20 | 5.72 | pm |
+| pm_deg (op-amp alone) | >= 60 | 73.0 | 68.8 | 64.2 | opamp_loop |
+| vn_total_uv | <= 8 | 10.57 | 12.49 | 14.38 | sndr |
+| vn_thermal_uv, vn_flicker_uv, vn_sampled_uv | | 2.04, 1.94, 10.19 | 2.37, 2.05, 12.09 | 2.60, 2.28, 13.96 | sndr |
+| rejection_db | >= 30 | 63.2 | 52.2 | 48.1 | chop |
+| swap: peak, recovery to 0.1 mV | | 24.4 mV, 275 ns | 26.6 mV, 265 ns | 28.9 mV, 359 ns | chop |
+| dev_uv | <= 20 | 3.8 | 11.1 | 37.8 | lin |
+| int1_dev_mv | <= 10 | 0.77 | 0.20 | 3.94 | wake |
 
-At ss, 1.62 V, 85 C (`--at temp=85`, the same integ runs) the steps read +0.3983 and -0.4004 V,
-the rising slew 7.31 V/us and the falling slew 4.14 V/us, which misses its 5 V/us. The output
-reaches 2.16 V and the summing node 1.99 V on that falling step.
+At ss, 1.62 V, 85 C (`--at temp=85`, the same integ runs) the steps read +0.3981 and -0.4000 V,
+the rising slew 8.50 V/us and the falling slew 61 V/us. The 20 to 80 % slope of that falling step
+is bimodal: with a nulling resistor of 24 kohm or less (schematic) the output's quick drop stops
+above the 80 % level and the slope is read in the linear tail, 3.6 to 4.1 V/us, and with 26 kohm
+or more the drop passes it. The noise of the flicker column counts the pair's and loads' flicker
+at 512 kHz and every other device's in band, as the sndr bench does.
 
 ## Attempts on the noise
 
@@ -202,7 +212,8 @@ reaches 2.16 V and the summing node 1.99 V on that falling step.
 |---|---|---|---|---|---|
 | 1 | 30/1, 2.6 uA | 1.7 pF, 33 kohm | 4.0 uA | 9.5, 10.9, 12.1 uV | settle 415 and 406 ns at ss_cold, Iq 11.7 uA at ff_hot |
 | 2 | 27/2, 2.4 uA | 1.35 pF, 23 kohm | 3.7 uA | | settle 259 and 273 ns at ss_cold |
-| 3 (chosen) | 24/2, 2.0 uA | 1.0 pF, 21 kohm | 4.0 uA | 10.1, 12.0, 13.9 uV | settle 236 and 193 ns at ss_cold |
+| 3 | 24/2, 2.0 uA | 1.0 pF, 21 kohm | 4.0 uA | 10.1, 12.0, 13.9 uV | settle 236 and 193 ns at ss_cold, x1 rings on a 0.2 V rising step at ss_cold |
+| 4 (chosen) | 24/2, 2.0 uA | 0.9 pF, 28 kohm | 4.0 uA | 10.6, 12.5, 14.4 uV (extracted) | settle 132 and 227 ns at ss_cold (extracted) |
 
 The first point had the largest Cc and the lowest noise, but its nulling zero sat below the output
 pole, and the doublet's 45 ns tail stretched settling. Moving the zero up brought the loop down to
@@ -225,9 +236,7 @@ block's own spread adds to both in the integ bench.
 
 | item | state | what it needs |
 |---|---|---|
-| linearity | 177.8 uV at tt, 121.4 uV at ff_hot | the chop swap on p2's fall (chop clock), 14.2 and 11.0 uV on scratch copies |
-| falling slew at ss, 1.62 V, 85 C | 4.14 V/us against 5 | not worked on in this pass |
-| settle_rise at ss_cold | 243 ns, aim 225 ns before the drawing | not worked on in this pass |
-| pm_deg at ff_hot | 63.1 degrees, aim 65 before the drawing | not worked on in this pass |
-| noise | 10.12 to 13.93 uV against 8 | unchanged, see the equations above |
+| noise | 10.57 to 14.38 uV against 8 (extracted) | a lower noise bandwidth at the end of phase 2 at the same settling speed, or more current than the 12 uA row leaves |
+| linearity at ff_hot | 37.8 uV against 20 (extracted), in the q = 1 cycle | the op-amp's slow internal nodes, as before the chopper |
+| rising 0.2 V step at ss_cold in the running integrator | overshoots by about 40 mV, 1 mV reached after 370 ns (steps.sp in the sndr bench) | settled inside the 472 ns window, but the model's fit of that edge turns it into a second harmonic |
 | gc at start-up | set only by the pseudo-resistors | a switch that ties gc to the inputs in power-down would make it independent of history |
