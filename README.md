@@ -159,29 +159,32 @@ the loop shapes it away, and it only moves x2's resting level.
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
 ranges: ss_hot (ss, 1.62 V, 85 C), ff_cold (ff, 1.98 V, -40 C), ff_low (ff, 1.62 V, 85 C), and the
 passives against the transistors, ss with resistors and capacitors low (ss_pl) and ff with them
-high (ff_ph). These runs are outside CI.
+high (ff_ph). These runs are outside CI and use the first op-amp's schematic. The figures below are
+from the run of this version (`make crossings`, 24 minutes on four cores beside the tone run):
 
 | figure | limit | ss_hot | ff_cold | ff_low | ss_pl | ff_ph | bench |
 |---|---|---|---|---|---|---|---|
-| settling, rising and falling (ns) | at most 250 | 232, 202 | 139, 152 | 135, 151 | 121, 146 | 249.5, 208 | integ |
-| step, rising (V) | 0.396 to 0.404 | 0.3992 | **0.4082** | 0.3983 | 0.4029 | 0.4014 | integ |
-| step, falling (V) | -0.404 to -0.396 | -0.4036 | **-0.3934** | **-0.4104** | -0.3977 | -0.4011 | integ |
-| op-amp quiescent current (uA) | at most 12 | 7.09 | 7.07 | 9.07 | 6.63 | 7.26 | integ |
-| phase margin, phase 2, first and second (deg) | at least 60 | 76.5, 99.3 | 69.6, 99.0 | 70.9, 98.9 | 69.2, 98.5 | 77.4, 100.3 | pm |
-| phase margin, phase 1, first and second (deg) | at least 60 | 98.2, 112.3 | 89.8, 112.6 | 90.9, 112.3 | 87.5, 110.5 | 99.8, 115.1 | pm |
-| op-amp alone, phase margin (deg) | 60 in signoff/opamp.toml | 73.6 | **58.3** | 64.3 | **56.2** | 73.8 | opamp_loop |
-| linearity (uV) | at most 20 | **23.4** | 18.8 | **21.1** | 3.6 | **46.9** | lin |
-| bias current (uA) | | 1.01 | 0.98 | 1.29 | 1.02 | 0.97 | startup |
+| settling, rising and falling (ns) | at most 250 | **287.7**, 228.9 | 112.7, 131.8 | 190.0, 132.5 | 173.1, 121.9 | 214.3, 247.1 | integ |
+| step, rising (V) | 0.396 to 0.404 | 0.3981 | **0.4050** | 0.3970 | 0.4003 | 0.3985 | integ |
+| step, falling (V) | -0.404 to -0.396 | -0.4000 | **-0.3955** | -0.3986 | -0.3997 | -0.4003 | integ |
+| op-amp quiescent current (uA) | at most 12 | 8.04 | 10.38 | 10.01 | 10.57 | 7.78 | integ |
+| phase margin, phase 2, first and second (deg) | at least 60 | 72.8, 99.3 | 72.0, 99.1 | 68.5, 98.9 | 72.0, 98.5 | 73.5, 100.3 | pm |
+| phase margin, phase 1, first and second (deg) | at least 60 | 105.7, 112.3 | 101.6, 112.7 | 99.5, 112.3 | 101.9, 110.5 | 108.6, 115.1 | pm |
+| op-amp alone, phase margin (deg) | 60 in signoff/opamp.toml | 72.6 | 64.7 | 64.4 | 62.1 | 75.0 | opamp_loop |
+| linearity (uV) | at most 20 | **31.8** | 10.7 | **34.3** | 9.5 | **65.4** | lin |
+| bias current (uA) | | 0.91 | 1.15 | 1.12 | 1.27 | 0.83 | startup |
 | bootstrapped switch, worst R_on (kohm) | | 0.80 | 0.30 | 0.58 | 0.59 | 0.44 | bsw_ron |
 | comparator decision at 1 mV (ns) | | 5.32 | 2.60 | 3.46 | 6.39 | 3.00 | comparator |
 | p1 to p2 and p2 to p1 gaps (ns) | | 14.3, 6.7 | 7.6, 3.2 | 8.9, 4.4 | 10.8, 5.3 | 12.3, 4.8 | clkgen |
 
-Every block works at every crossing, and the locked phase margins hold there. Three kinds of miss
-are listed and not mended yet. The steps at ff_cold and ff_low carry a charge offset of about
-+7 and -6 mV a cycle, most likely the charge that the top-plate switch's boost draws from the
-summing node, which a fixed capacitor cancels only near the specification's corners. The op-amp alone, with no switch network, keeps 56 to 58
-degrees at ff_cold and ss_pl, while the integrator loops keep at least 69. The linearity residual
-grows at the hot crossings, as at ff_hot.
+Every block works at every crossing, and every phase margin holds there, the op-amp's own loop
+included (56 and 58 degrees at ss_pl and ff_cold before the chopper). Three kinds of miss are listed
+and not mended yet. The rising step at ss_hot settles in 288 ns: its slew rate there is 8.5 V/us, the
+lowest of any run, since ss_hot takes the low end of the bias (0.91 uA) with the slow devices. The
+steps at ff_cold carry a charge offset of about +5 mV a cycle, as before the chopper, most likely the
+charge that the top-plate switch's boost draws from the summing node, which a fixed capacitor
+cancels only near the specification's corners. The linearity residual grows at the hot crossings,
+as at ff_hot, and most with the passives high.
 
 ### Transistor tone
 

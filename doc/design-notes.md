@@ -527,15 +527,24 @@ at -148 mV at the first phase 1 after the release and moved 167 mV over the next
 the model took its release level from the first. The release level is now read where the second
 straight phase 2 starts, and agree read 1.562 % FS.
 
+**Rising step of 288 ns at ss_hot (open, a crossing).** At ss, 1.62 V, 85 C with the passives high
+the rising step settles in 287.7 ns against 250 ns (`make crossings`, schematic), where the design
+before the chopper read 232 ns. The flatter bias gives its lowest current there, 0.91 uA, since the
+poly resistor is high, and the slew rate falls to 8.5 V/us. The three locked corners settle within
+227 ns. Not mended yet; a bias unit that tracks the Miller capacitor's corner would be the fix.
+
 **A hand run picked up a stale include.** Icarus searches the working folder for an include ahead
 of its -I path, so hand runs of the model compiled in one folder read that folder's parameters.
 The bench compiles in the run folder that holds the include.
 
-**SNDR short of 80 dB on the op-amp's noise (open).** The model reads 76.44, 77.43 and 75.49 dB
-at tt, ss_cold and ff_hot. With every noise source off it reads 81.81, 81.89 and 82.89 dB, so the
-capacitors, finite gain (79 to 81 dB), settling and offsets cost nothing that shows, and the
-first op-amp's 20.7 to 25.9 uV of in-band and sampled noise is the cause. With the tt parameters
-and only that noise changed by hand, the model read 81.67, 80.61, 79.82 and 78.82 dB for 0, 5, 8
-and 13 uV, so the 80 dB row needs the op-amp's noise under about 7 uV, a little below the 8 uV of
-its own row. The op-amp operating-point document shows why this input stage does not reach it
-within 12 uA.
+**SNDR short of 80 dB on the op-amp's noise (open).** Before the chopper the model read 76.44,
+77.43 and 75.49 dB at tt, ss_cold and ff_hot. With every noise source off it read 81.81, 81.89 and
+82.89 dB, so the capacitors, finite gain (79 to 81 dB), settling and offsets cost nothing that
+shows, and the first op-amp's 20.7 to 25.9 uV of in-band and sampled noise was the cause. With the
+tt parameters and only that noise changed by hand, the model read 81.67, 80.61, 79.82 and 78.82 dB
+for 0, 5, 8 and 13 uV. With the op-amp chopped, Cs1 = 3 pF and Ci1 = 12 pF, the model reads 79.50,
+79.41 and 79.00 dB on 2^18 decisions (sndr bench, extracted op-amp, the full run of
+signoff/cumbra.toml), against 81.51 to 82.66 dB for the ideal loop on the same record and 82.09,
+81.15 and 82.44 dB with every noise source off. The op-amp's 10.6 to 14.4 uV is now almost all the
+thermal noise sampled at the end of phase 2 (10.2 to 14.0 uV), which the op-amp operating-point
+document shows this input stage cannot bring to 8 uV within 12 uA while it settles at ss_cold.
