@@ -117,18 +117,23 @@ def sweep_plot(runs):
     with open(os.path.join(folder, "command.log")) as log:
         text = log.read()
     points = []
+    decisions = None
     for line in text.splitlines():
+        if line.startswith("sndr:") and "model runs of" in line:
+            decisions = int(line.split("model runs of")[1].split()[0])
         words = line.replace("=", " ").split()
         if len(words) == 2 and words[0].startswith("sndr_m") and words[0].endswith("_db"):
             points.append((-float(words[0][6:-3]), float(words[1])))
     if len(points) < 3:
         raise SystemExit(f"error: the sndr run in {folder} printed no amplitude sweep")
+    if decisions is None:
+        raise SystemExit(f"error: the sndr run in {folder} did not say how many decisions it ran")
     points.sort()
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot([p[0] for p in points], [p[1] for p in points], marker="o", linewidth=1)
     axis.set_xlabel("input amplitude (dBFS)")
     axis.set_ylabel("SNDR in 4 kHz (dB)")
-    axis.set_title("Model SNDR against amplitude at tt, 65536 points")
+    axis.set_title(f"Model SNDR against amplitude at tt, {decisions} points")
     axis.grid(alpha=0.3)
     save(figure, "sndr-amplitude.png")
 
