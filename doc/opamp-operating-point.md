@@ -5,12 +5,14 @@ The first integrator's op-amp (cells/opamp.spice) is chopped at f_s/2. The input
 chopper inside the op-amp swaps which mirror device is the diode and which side drives the second
 stage. The signal keeps its sign, while the offset and flicker of the input pair and of the mirror
 loads move to 512 kHz, out of the band. The chop clock comes from cells/chopgen.spice, which swaps
-about 1 ns after p1 rises, while Cs1's top plate is on vcm.
+about 1 ns after p2 falls, while Cs1 is off the summing node and before p1 rises (section
+"Linearity and the chop swap").
 
 With flicker gone, the op-amp's noise is its thermal noise, in band and sampled at the end of
 phase 2. The sampled part dominates, and it is tied to the loop bandwidth that settling needs at
 ss_cold. This document works the two together, gives the chosen sizes and lists what the schematic
-measures. The 8 uV row is not met: the chosen point reads 10.1 to 13.9 uV. The summing node's
+measures. The 8 uV row is not met: the chosen point reads 10.1 to 13.9 uV on the schematic
+(opamp_noise) and 10.57 to 14.38 uV on the extracted op-amp (sndr bench, sign-off run). The summing node's
 reset switch and the reasons behind the linearity row follow the sizes.
 
 ## Design equations
@@ -123,14 +125,15 @@ wake bench still settles within its limits (below).
 
 ## Linearity and the chop swap
 
-The lin bench's bowl comes from the chop swap, not from the op-amp's static error. Each swap moves
+The lin bench's bowl of the first chopped design came from the chop swap, not from the op-amp's
+static error. Each swap moves
 the pair gate and half of the detector (about 0.5 pF) off the summing node, and the gate takes
-with it the charge of the voltage the node has when its switch opens. The chop clock swaps about
-1 ns after p1 rises, the same edge on which the second integrator's Cs2a, held at vcm through
+with it the charge of the voltage the node has when its switch opens. The first chop clock swapped
+about 1 ns after p1 rose, the same edge on which the second integrator's Cs2a, held at vcm through
 phase 2, is connected to x1. That charge sharing kicks x1 toward vcm by a fraction of x1 - vcm
 (-86 mV from 1.11 V, +34 mV from 0.70 V at tt), and the summing node follows through Ci1 before
 the op-amp can answer. The departing gate therefore leaves at a voltage that depends on the
-integrator's output, and each swap removes about 0.6 % of Ci1's charge. The lin bench reads this
+integrator's output, and each swap removed about 0.6 % of Ci1's charge. The lin bench read this
 as a gain error of -0.5 % on its straight cycle and -1.3 % on its crossed one, and as the bowl.
 
 The runs below show it (lin bench, schematic, on scratch copies outside the project of the run
