@@ -498,7 +498,7 @@ More targets run what CI leaves out, or one part of it:
 
 | target | what it runs | time on 8 cores |
 |---|---|---|
-| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 4096 decisions at reltol 1e-4, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | about 105 minutes |
+| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 4096 decisions at reltol 1e-4, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | over three hours for the chopped design (stopped unfinished; its bench now allows 360 minutes) |
 | `make crossings` | each block's shortest bench at the five crossings above, in build/crossings | about 20 minutes |
 | `make gds` | the op-amp's layout into build/gds/opamp.gds | seconds |
 | `make flow` | the sequencer through OpenROAD-flow-scripts, its four figures | about a minute |

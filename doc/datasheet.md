@@ -74,29 +74,24 @@ Bold figures miss their limit. All figures are from the sign-off run of this ver
 (`signoff run signoff/cumbra.toml`). The model's SNDR rests on the first op-amp's thermal noise
 sampled at the end of phase 2 (10.2 to 14.0 uV of the 10.6 to 14.4 uV): with every noise source
 off the model reads 82.1, 81.2 and 82.4 dB. The peak over the amplitude sweep reaches 80.1 and
-80.0 dB at tt and ss_cold, at -4 and -5 dBFS. The transistor tone is noise-free, since ngspice's
-devices are silent in a transient, so it shows the circuit's distortion and the loop's own
-shaping against the ideal loop on the same record.
+80.0 dB at tt and ss_cold, at -4 and -5 dBFS.
 
-The model and the transistors compare as follows at -3 dBFS. The transistor tone has 4096 points
-with a Hann window (make tone), and the model 65536 points with a Blackman-Harris window and its
-noise off (sndr bench, sndr_quiet_db), so the SNDR figures differ by the scatter of a short record
-rather than by a mechanism. The ideal loop over 4096 points spans 74.8 to 85.7 dB with millivolt
-offsets.
+The model and the transistors compare on the agree bench (table above): the mean of 128 decisions
+at three DC inputs agrees within one decision at every corner. The transistor tone of this version
+(make tone, 4096 decisions at reltol = 1e-4, three corners side by side) did not finish within
+three hours and was stopped, so no transistor SNDR or harmonic of the chopped design is given
+here. On the model with its noise off, at -3 dBFS over 262144 points:
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| SNDR, transistors, noise-free (dB) | 81.7 | 76.3 | 81.0 | extracted, make tone |
-| SNDR, model, noise off (dB) | 81.8 | 81.9 | 82.9 | model, sndr bench |
-| difference, transistors less model (dB) | -0.1 | -5.6 | -1.9 | |
-| H3, transistors (dBc) | -84.4 | -78.9 | -84.7 | extracted, make tone |
-| H3, model with noise (dBc) | -84.4 | -83.7 | -84.4 | model, sndr bench |
-| difference (dB) | 0.0 | +4.8 | -0.3 | |
+| SNDR, model, noise off (dB) | 82.1 | 81.2 | 82.4 | model, sndr bench |
+| H3, model with noise (dBc) | -84.0 | -84.5 | -83.7 | model, sndr bench |
+| H2, model with noise (dBc) | -101.6 | -87.7 | -99.8 | model, sndr bench |
+| ideal loop over 40 draws, same record: SNDR (dB) | 81.5 to 82.7 | 81.5 to 82.7 | 81.5 to 82.7 | model, sndr bench |
 
-The largest difference, at ss_cold, lies within the range of the ideal loop itself on 4096
-points. What the model leaves out (the second op-amp's noise, charge injection, the input
-switch's charge from the source, the references' settling, and the op-amp's slow internal nodes)
-does not show above that scatter.
+H2 at ss_cold comes from the cubic fitted to the first integrator's steps there, where a rising
+0.2 V step overshoots by about 40 mV in the steps deck; the transistor tone of the design before
+the chopper read -88.7 dBc at ss_cold as well.
 
 ![Model output spectrum](model-spectrum.png)
 
