@@ -197,27 +197,17 @@ circuit's noise floor. Beside each corner's figures, benches/tone.py prints the 
 difference equations on the same input and record, and the range that the ideal loop spans over
 40 fixed-seed draws of small offsets (1 mV at the input, 2 mV at the comparator) and start states.
 
-The run of this version took 103 minutes for the three corners side by side (`make tone`,
-extracted op-amp, bootstrapped switches), with other runs on four more cores:
+For the chopped design, `make tone` ran for three hours at the three corners side by side, with
+other runs on five more cores, and was stopped unfinished; its bench now allows six hours. Its
+SNDR and harmonics are therefore not measured on this version. The figures of the design before
+the chopper (extracted op-amp, 103 minutes) were 81.67, 76.30 and 81.03 dB at tt, ss_cold and
+ff_hot, H3 -84.4, -78.9 and -84.7 dBc, each inside the ideal loop's own range over 40 draws on the
+same record (74.8 to 85.7 dB).
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| tone level (dBFS) | -2.99 | -2.99 | -2.99 |
-| SNDR in 4 kHz (dB) | 81.67 | 76.30 | 81.03 |
-| H2 (dBc) | -95.1 | -88.7 | -94.7 |
-| H3 (dBc) | -84.4 | -78.9 | -84.7 |
-| H4 (dBc) | -90.0 | -79.6 | -80.9 |
-| H5 (dBc) | -85.9 | -78.9 | -77.7 |
-| ideal loop, same record: SNDR (dB), H3 (dBc) | 79.99, -83.8 | 79.97, -83.8 | 80.05, -84.0 |
-| ideal loop over 40 draws: SNDR (dB) | 74.8 to 85.5 | 74.8 to 85.7 | 75.0 to 85.5 |
-| ideal loop over 40 draws: worst H3 (dBc) | -77.1 | -77.1 | -77.3 |
+TONE_EXTREMES
 
-Every corner lies inside the range of the ideal loop itself, so a record of 4096 decisions shows
-no distortion of the circuit's own. ss_cold sits 3.7 dB below the ideal loop on the same record,
-with H3 at -78.9 dBc, which the ideal loop reaches with offsets of a few millivolts. Runs of 1024
-decisions with x1 and the summing node saved put the first integrator's per-cycle error at -104
-to -109 dBc for the harmonics at the three corners. The model's noise-free SNDR on 65536 decisions
-is 81.8 to 82.9 dB (sndr bench), so the model leaves out nothing that this run can resolve.
+The model's SNDR with its noise off on 2^18 decisions is 82.09, 81.15 and 82.44 dB (sndr bench),
+beside the ideal loop's 81.51 to 82.66 dB on the same record.
 
 ### Layout
 
@@ -287,20 +277,19 @@ integrators, and the bench counts 2 failures on it.
 
 ### Run times
 
-The last CI run, `.ci/run` on a clean clone with an empty HOME on an otherwise idle machine of
-8 cores, took 1415 s (23.6 minutes) and ended green, with SIGNOFF OPEN for signoff/cumbra.toml (33
-of 36 rows met, the three others in signoff/pending, and 3 of 3 planted faults caught) and SIGNOFF
-PASS for signoff/opamp.toml. The spec group took 1296 s and the faults 102 s. The run before it,
-on the same circuits, took 1217 s. In that earlier run the
-whole-circuit benches took about 9.6 minutes a corner for mod and 9.5 for agree, wake 2.3, sndr 2
-and cmp_margin about 1.7 minutes a mismatch sample.
-
-mod and agree each simulate three whole modulators on transistors for 137 us, so they miss the
-aim of 5 minutes a bench and corner. mod alone at tt takes 7 min 58 s with the tone alongside
-(`signoff sim signoff/cumbra.toml mod --corner tt --samples 0`), after its steps were allowed to
-grow to 50 ns where nothing switches (9 min 24 s before; the first cut's mod took about 255 s). The
-solver needs about 5.4 Newton iterations a time point, and the evaluation of the devices takes
-three quarters of the time. The gear method and looser node tolerances gave nothing.
+The last CI run of this version, `.ci/run` on a clean clone with an empty HOME, ran beside three
+scratch transistor-tone runs on the same 8 cores and did not end green: mod timed out at its
+30 minutes at every corner and agree at its 40, with 14 simulations sharing the cores. Every other
+row gave its figure as listed above (30 of 37 met, the three pending rows failing as listed). mod
+and agree each simulate three whole modulators on transistors for 137 us, and since the first
+op-amp is chopped they take about 22 CPU-minutes a corner: mod alone at tt took 22 minutes with
+four other runs on the machine (`signoff sim signoff/cumbra.toml mod --corner tt --samples 0`).
+A 25 us scratch copy of that deck takes 5158 time points and 28.7 thousand Newton iterations in
+4 min 27 s, three quarters of it in device evaluation; with the chop clock replaced by fixed levels
+it takes 23.1 thousand iterations and 3 min 12 s, so the chop clock and chopper cost about 40 %.
+signoff/cumbra.toml therefore doubles every time-out (patience = 2). CI on an idle machine of
+8 cores is likely to exceed the aim of 30 minutes; it was not measured, and the whole CI was not
+run again after that change. The CI run before the chopper took 1415 s (23.6 minutes) and ended green.
 
 Figures that miss are listed with their reasons in signoff/pending. The findings of both design
 reviews, with their runs, are in doc/design_review.rst, and the failures met on the way in

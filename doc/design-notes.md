@@ -303,6 +303,12 @@ leaks to vss through their n+ junctions, and the pm bench's 1 Tohm DC feedback t
 into volts, so the first op-amp sat at a rail with a loop gain of -27 dB at 100 Hz (pm, tt). The
 feedback resistor is now 100 Mohm, whose pole lies below 300 Hz.
 
+**mod and agree past their time-outs.** With the chopped first op-amp, the whole-modulator decks
+take about 22 CPU-minutes a corner, and a CI run that shared its 8 cores with three other long
+simulations timed mod out at 30 minutes and agree at 40 (`.ci/run`, clean clone). A 25 us copy of
+mod spends about 40 % more with the chop clock running than with it held. Every time-out of
+signoff/cumbra.toml is now doubled (patience = 2); a lighter chop clock would be the lasting fix.
+
 ## Bootstrapped switches
 
 Every switch of the integrators whose terminal leaves the 0.7 to 1.1 V window is now a bootstrapped
