@@ -345,9 +345,10 @@ other block on its schematic, and from the model, run within ``signoff run signo
        a T whose middle node sits on vcm while it is open.
      - integ at ss_cold: x1 from -0.447 to 2.182 V, the summing node from -0.260 to 2.035 V (every
        corner in the README). Rows step_rise_ss_hot, step_fall_ss_hot and slew_fall_ss_hot:
-       +0.3981 and -0.4000 V and 61 V/us. The tone run prints the same extremes in the running
-       loop (README, Transistor tone).
-     - met
+       +0.3981 and -0.4000 V and 61 V/us. The tone deck prints the same extremes in the running
+       loop, but its runs of this version (4096 and, in scratch copies, 1024 decisions) were
+       stopped unfinished (README, Transistor tone).
+     - met on integ; the running loop's extremes not measured
    * - T5
      - A signoff run folder is committed.
      - robustness

@@ -204,7 +204,11 @@ the chopper (extracted op-amp, 103 minutes) were 81.67, 76.30 and 81.03 dB at tt
 ff_hot, H3 -84.4, -78.9 and -84.7 dBc, each inside the ideal loop's own range over 40 draws on the
 same record (74.8 to 85.7 dB).
 
-TONE_EXTREMES
+Scratch copies of the tone deck with 1024 decisions, the same deck otherwise, were run at the
+three corners to read the first integrator's extremes in the running loop at -3 dBFS (T4 of the
+review); they too were stopped unfinished after 85 minutes beside the CI run. The extremes are
+measured on the integ bench's steps of 0.4 V in x1 (table above); at -3 dBFS no cycle of the
+running loop steps x1 by more than 0.25 x 0.68 V, about 0.17 V.
 
 The model's SNDR with its noise off on 2^18 decisions is 82.09, 81.15 and 82.44 dB (sndr bench),
 beside the ideal loop's 81.51 to 82.66 dB on the same record.
