@@ -198,7 +198,7 @@ difference equations on the same input and record, and the range that the ideal 
 40 fixed-seed draws of small offsets (1 mV at the input, 2 mV at the comparator) and start states.
 
 For the chopped design, `make tone` ran for three hours at the three corners side by side, with
-other runs on five more cores, and was stopped unfinished; its bench now allows six hours. Its
+other runs on five more cores, and was stopped unfinished; its bench now allows 400 minutes. Its
 SNDR and harmonics are therefore not measured on this version. The figures of the design before
 the chopper (extracted op-amp, 103 minutes) were 81.67, 76.30 and 81.03 dB at tt, ss_cold and
 ff_hot, H3 -84.4, -78.9 and -84.7 dBc, each inside the ideal loop's own range over 40 draws on the
@@ -491,7 +491,7 @@ More targets run what CI leaves out, or one part of it:
 
 | target | what it runs | time on 8 cores |
 |---|---|---|
-| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 4096 decisions at reltol 1e-4, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | over three hours for the chopped design (stopped unfinished; its bench now allows 360 minutes) |
+| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 4096 decisions at reltol 1e-4, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | over three hours for the chopped design (stopped unfinished; its bench now allows 400 minutes) |
 | `make crossings` | each block's shortest bench at the five crossings above, in build/crossings | about 20 minutes |
 | `make gds` | the op-amp's layout into build/gds/opamp.gds | seconds |
 | `make flow` | the sequencer through OpenROAD-flow-scripts, its four figures | about a minute |
