@@ -197,7 +197,7 @@ circuit's noise floor. Beside each corner's figures, benches/tone.py prints the 
 difference equations on the same input and record, and the range that the ideal loop spans over
 40 fixed-seed draws of small offsets (1 mV at the input, 2 mV at the comparator) and start states.
 
-For the chopped design, `make tone` ran for three hours at the three corners side by side, with
+For the chopped design, `make tone` ran for 2 h 50 min at the three corners side by side, with
 other runs on five more cores, and was stopped unfinished; its bench now allows 400 minutes. Its
 SNDR and harmonics are therefore not measured on this version. The figures of the design before
 the chopper (extracted op-amp, 103 minutes) were 81.67, 76.30 and 81.03 dB at tt, ss_cold and
@@ -206,9 +206,9 @@ same record (74.8 to 85.7 dB).
 
 Scratch copies of the tone deck with 1024 decisions, the same deck otherwise, were run at the
 three corners to read the first integrator's extremes in the running loop at -3 dBFS (T4 of the
-review); they too were stopped unfinished after 85 minutes beside the CI run. The extremes are
-measured on the integ bench's steps of 0.4 V in x1 (table above); at -3 dBFS no cycle of the
-running loop steps x1 by more than 0.25 x 0.68 V, about 0.17 V.
+review); they too were stopped unfinished after 100 minutes (77 on the CPU), mostly beside the CI
+run. The extremes are measured on the integ bench's steps of 0.4 V in x1 (table above); at
+-3 dBFS no cycle of the running loop steps x1 by more than 0.25 x 0.68 V, about 0.17 V.
 
 The model's SNDR with its noise off on 2^18 decisions is 82.09, 81.15 and 82.44 dB (sndr bench),
 beside the ideal loop's 81.51 to 82.66 dB on the same record.
@@ -491,7 +491,7 @@ More targets run what CI leaves out, or one part of it:
 
 | target | what it runs | time on 8 cores |
 |---|---|---|
-| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 4096 decisions at reltol 1e-4, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | over three hours for the chopped design (stopped unfinished; its bench now allows 400 minutes) |
+| `make tone` | the whole modulator on transistors with a 1 kHz, -3 dBFS tone over 4096 decisions at reltol 1e-4, tt, ss_cold and ff_hot side by side; SNDR and harmonics in build/tone | over 2 h 50 min for the chopped design (stopped unfinished; its bench now allows 400 minutes) |
 | `make crossings` | each block's shortest bench at the five crossings above, in build/crossings | about 20 minutes |
 | `make gds` | the op-amp's layout into build/gds/opamp.gds | seconds |
 | `make flow` | the sequencer through OpenROAD-flow-scripts, its four figures | about a minute |
