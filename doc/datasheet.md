@@ -80,7 +80,7 @@ The model and the transistors compare on the agree bench (table above): the mean
 at three DC inputs agrees within one decision at every corner. The transistor tone of this version
 (make tone, 4096 decisions at reltol = 1e-4, three corners side by side) did not finish within
 2 h 50 min and was stopped, so no transistor SNDR or harmonic of the chopped design is given
-here. On the model with its noise off, at -3 dBFS over 262144 points:
+here. The model at -3 dBFS over 262144 points:
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
