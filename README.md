@@ -210,8 +210,8 @@ review); they too were stopped unfinished after 100 minutes (77 on the CPU), mos
 run. The extremes are measured on the integ bench's steps of 0.4 V in x1 (table above); at
 -3 dBFS no cycle of the running loop steps x1 by more than 0.25 x 0.68 V, about 0.17 V.
 
-The model's SNDR with its noise off on 2^18 decisions is 82.09, 81.15 and 82.44 dB (sndr bench),
-beside the ideal loop's 81.51 to 82.66 dB on the same record.
+The model's SNDR with its noise off on 2^18 decisions is 82.09, 81.15 and 82.44 dB (model with
+the extracted op-amp's parameters, sndr bench in the sign-off run of this design), beside the ideal loop's 81.51 to 82.66 dB on the same record.
 
 ### Layout
 
@@ -286,14 +286,15 @@ scratch transistor-tone runs on the same 8 cores and did not end green: mod time
 30 minutes at every corner and agree at its 40, with 14 simulations sharing the cores. Every other
 row gave its figure as listed above (30 of 37 met, the three pending rows failing as listed). mod
 and agree each simulate three whole modulators on transistors for 137 us, and since the first
-op-amp is chopped they take about 22 CPU-minutes a corner: mod alone at tt took 22 minutes with
-four other runs on the machine (`signoff sim signoff/cumbra.toml mod --corner tt --samples 0`).
-A 25 us scratch copy of that deck takes 5158 time points and 28.7 thousand Newton iterations in
+op-amp is chopped they take about 22 CPU-minutes a corner: mod alone at tt, extracted op-amp, took
+22 minutes with four other runs on the machine (`signoff sim signoff/cumbra.toml mod --corner tt
+--samples 0`). A 25 us scratch copy of that deck, same netlist, takes 5158 time points and 28.7 thousand Newton iterations in
 4 min 27 s, three quarters of it in device evaluation; with the chop clock replaced by fixed levels
 it takes 23.1 thousand iterations and 3 min 12 s, so the chop clock and chopper cost about 40 %.
 signoff/cumbra.toml therefore doubles every time-out (patience = 2). CI on an idle machine of
 8 cores is likely to exceed the aim of 30 minutes; it was not measured, and the whole CI was not
-run again after that change. The CI run before the chopper took 1415 s (23.6 minutes) and ended green.
+run again after that change. The CI run before the chopper took 1415 s (23.6 minutes) and ended
+green.
 
 Figures that miss are listed with their reasons in signoff/pending. The findings of both design
 reviews, with their runs, are in doc/design_review.rst, and the failures met on the way in

@@ -89,7 +89,7 @@ here. The model at -3 dBFS over 262144 points:
 | H2, model with noise (dBc) | -101.6 | -87.7 | -99.8 | model, sndr bench |
 | ideal loop over 40 draws, same record: SNDR (dB) | 81.5 to 82.7 | 81.5 to 82.7 | 81.5 to 82.7 | model, sndr bench |
 
-H2 at ss_cold comes from the cubic fitted to the first integrator's steps there, where a rising
+H2 at ss_cold most likely comes from the cubic fitted to the first integrator's steps there, where a rising
 0.2 V step overshoots by about 40 mV in the steps deck; the transistor tone of the design before
 the chopper read -88.7 dBc at ss_cold as well.
 

@@ -305,9 +305,10 @@ feedback resistor is now 100 Mohm, whose pole lies below 300 Hz.
 
 **mod and agree past their time-outs.** With the chopped first op-amp, the whole-modulator decks
 take about 22 CPU-minutes a corner, and a CI run that shared its 8 cores with three other long
-simulations timed mod out at 30 minutes and agree at 40 (`.ci/run`, clean clone). A 25 us copy of
-mod spends about 40 % more with the chop clock running than with it held. Every time-out of
-signoff/cumbra.toml is now doubled (patience = 2); a lighter chop clock would be the lasting fix.
+simulations timed mod out at 30 minutes and agree at 40 (`.ci/run`, clean clone). A 25 us scratch
+copy of mod at tt (extracted op-amp) spends about 40 % more with the chop clock running than with
+it held. Every time-out of signoff/cumbra.toml is now doubled (patience = 2); a lighter chop clock
+would be the lasting fix.
 
 ## Bootstrapped switches
 
