@@ -83,7 +83,7 @@ datasheet: tools cosim gds
 logic:
 	bash logic/run.sh
 
-# test the SNDR measurement
+# test the SNDR measurement and the shipped netlists
 unit:
 	@python3 -c "import numpy" 2>/dev/null || { echo "error: python3 has no numpy" >&2; exit 1; }
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

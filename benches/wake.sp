@@ -19,7 +19,8 @@ Vhold hold 0 {vdd}
 Xr vin vrefp vrefn vcm clk en hold hold q_r vdd_r 0 cumbra
 Cwq_r q_r 0 5f
 
-.save v(dv) v(en) v(vdd) v(xa.x1) v(xa.x2) v(xr.x1) v(xr.x2) i(v.xa.vib1)
+.save v(dv) v(en) v(vdd) v(xa.x1) v(xa.x2) v(xr.x1) v(xr.x2)
+.save @m.xa.xbias.xmo1a.msky130_fd_pr__pfet_01v8[id] @m.xa.xbias.xmo1b.msky130_fd_pr__pfet_01v8[id]
 
 * The tolerance stays at 1e-4 here, since at 1e-3 the output deviations read up to 2.7 mV high.
 
@@ -33,10 +34,13 @@ meas tran ten when v(en)=$&half rise=1
 meas tran tdv when v(dv)=$&half rise=1
 let t_valid_us = (tdv - ten)*1e6
 
+* first op-amp's bias current, the drain currents of the bias block's two ib1 devices
+let ib1 = @m.xa.xbias.xmo1a.msky130_fd_pr__pfet_01v8[id] + @m.xa.xbias.xmo1b.msky130_fd_pr__pfet_01v8[id]
+
 * bias current over the 100 ns before dv against its value at the end of the run
 let ib_from = tdv - 100e-9
-meas tran ib_dv avg i(v.xa.vib1) from=$&ib_from to=$&tdv
-meas tran ib_end avg i(v.xa.vib1) from=20.5u to=21.5u
+meas tran ib_dv avg ib1 from=$&ib_from to=$&tdv
+meas tran ib_end avg ib1 from=20.5u to=21.5u
 let ibias_err_pct = 100*abs(ib_dv - ib_end)/abs(ib_end)
 
 * integrator outputs at dv against the twin's, eight cycles later at the same clock phase

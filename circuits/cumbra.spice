@@ -11,12 +11,9 @@ Xic rst_cmpb rst_cmp_i vdd vss inv
 
 Xbias ib1 ib2 en vdd vss bias
 
-* the benches read the first op-amp's bias current here
-Vib1 ib1 ib1_amp 0
-
 Xclk clk en p1 p1b p1d p1db p2 p2b p2d p2db pc vdd vss clkgen
 
-Xint1 vin vcm vrefp vrefn q x1 p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib1_amp pd vdd vss integrator1
+Xint1 vin vcm vrefp vrefn q x1 p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib1 pd vdd vss integrator1
 Xint2 x1 vcm vrefp vrefn q x2 p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib2 pd vdd vss integrator2
 
 Xcmp x2 vcm pc rst_cmp_i q qb vdd vss comparator

@@ -288,10 +288,11 @@ Review after the corners, the layout and the model
 --------------------------------------------------
 
 The landed design was reviewed again with its measured figures (T1 to T5), and the revision that
-answers them was reviewed once more (W1 to W5). The revision's figures below are from ngspice on
-the extracted first op-amp (C-only extraction of layout/opamp.py, now with its chopper) with every
-other block on its schematic, and from the model, run within ``signoff run signoff/cumbra.toml``
-(the run of this version, on six cores beside the transistor tone) unless a row names another run.
+answers them was reviewed once more (W1 to W5). N1 was found later in the shipped netlists. The
+revision's figures below are from ngspice on the extracted first op-amp (C-only extraction of
+layout/opamp.py, now with its chopper) with every other block on its schematic, and from the model,
+run within ``signoff run signoff/cumbra.toml`` (the run of this version, on six cores beside the
+transistor tone) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -399,6 +400,13 @@ other block on its schematic, and from the model, run within ``signoff run signo
        the same record printed beside the figure.
      - sndr prints sndr_ideal_low_db, sndr_ideal_p10_db, sndr_ideal_mean_db and
        sndr_ideal_high_db beside sndr_db.
+     - met
+   * - N1
+     - The analog top held an ideal 0 V source in the first op-amp's bias line.
+     - robustness
+     - Removed. wake reads the bias block's ib1 drain currents.
+     - tests/test_netlists.py passes. wake at tt (signoff sim, extracted op-amp): bias error
+       0.0001 %.
      - met
 
 Block benches

@@ -480,13 +480,14 @@ signoff/ and print the open items, type:
 make test
 ```
 
-`make test` first runs the SNDR module's unit tests (`make unit`), then `signoff run` on
-signoff/cumbra.toml and signoff/opamp.toml. The verdict is the last line of each report. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, and the target fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff/opamp.toml signs
-off the drawn op-amp alone and ends in SIGNOFF PASS, and signoff/cumbra.toml ends in SIGNOFF OPEN
-while the rows in signoff/pending stay open. The sign-off of cumbra.toml includes the sequencer's
-flow (the flow bench), which `make flow` also runs alone in about a minute.
+`make test` first runs the unit tests (`make unit`), which cover the SNDR module and check that no
+shipped subcircuit in cells/ or circuits/ holds an ideal source, switch or line. It then runs
+`signoff run` on signoff/cumbra.toml and signoff/opamp.toml. The verdict is the last line of each
+report. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, and the target fails on SIGNOFF FAIL or SIGNOFF ERROR. signoff/opamp.toml signs off
+the drawn op-amp alone and ends in SIGNOFF PASS, and signoff/cumbra.toml ends in SIGNOFF OPEN while
+the rows in signoff/pending stay open. The sign-off of cumbra.toml includes the sequencer's flow
+(the flow bench), which `make flow` also runs alone in about a minute.
 
 More targets run what CI leaves out, or one part of it:
 
@@ -519,5 +520,5 @@ rtl/ and the op-amp's layout, and calls `make test`.
 | flow/ | the sequencer's OpenROAD-flow-scripts configuration, SDC, run script and report |
 | logic/ | the sequencer's testbench around the model, its reset test and their run script |
 | signoff/ | the sign-off configurations, the specification's locked limits and the pending list |
-| tests/ | unit tests of the SNDR measurement, the ideal loop and the sndr bench's noise estimate, their inputs (cases/) and the planted faults (faults/) |
+| tests/ | unit tests of the SNDR measurement, the ideal loop and the sndr bench's noise estimate, the shipped netlists' check, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | the datasheet and its plots (plots.py), the review table, the design notes and the op-amp's operating point |
