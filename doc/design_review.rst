@@ -288,11 +288,11 @@ Review after the corners, the layout and the model
 --------------------------------------------------
 
 The landed design was reviewed again with its measured figures (T1 to T5), and the revision that
-answers them was reviewed once more (W1 to W5). N1 was found later in the shipped netlists. The
-revision's figures below are from ngspice on the extracted first op-amp (C-only extraction of
-layout/opamp.py, now with its chopper) with every other block on its schematic, and from the model,
-run within ``signoff run signoff/cumbra.toml`` (the run of this version, on six cores beside the
-transistor tone) unless a row names another run.
+answers them was reviewed once more (W1 to W5). N1 and N2 were found later in the shipped netlists
+and documents. The revision's figures below are from ngspice on the extracted first op-amp (C-only
+extraction of layout/opamp.py, now with its chopper) with every other block on its schematic, and
+from the model, run within ``signoff run signoff/cumbra.toml`` (the run of this version, on six
+cores beside the transistor tone) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -407,6 +407,13 @@ transistor tone) unless a row names another run.
      - Removed. wake reads the bias block's ib1 drain currents.
      - tests/test_netlists.py passes. wake at tt (signoff sim, extracted op-amp): bias error
        0.0001 %.
+     - met
+   * - N2
+     - The quiescent, reference and settling figures left out their conditions: the ib input's
+       current, the 50 ohm reference source, one step in one chop state.
+     - documents
+     - The README and the datasheet state each condition.
+     - No run. The figures are unchanged.
      - met
 
 Block benches

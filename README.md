@@ -92,6 +92,7 @@ specification's: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and cap
 and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The rows with a limit come from
 `signoff run signoff/cumbra.toml` (the run of this version in build/, on 6 cores beside the
 transistor tone), the same run that `make test` makes, and each names its bench in benches/.
+The benches drive vcm, vrefp and vrefn through 50 ohm, each with 100 pF.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -107,11 +108,11 @@ transistor tone), the same run that `make test` makes, and each names its bench 
 | bias current after a slow ramp over that after an en edge | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup |
 | first-integrator slew, rising | at least 5 V/us | 25.1 | 7.4 | 33.4 | integ |
 | first-integrator slew, falling | at least 5 V/us | 154 | 28.6 | 188 | integ |
-| settling to 1 mV of a 0.4 V step, rising | at most 250 ns | 190 | 132 | 170 | integ |
-| settling to 1 mV of a 0.4 V step, falling | at most 250 ns | 181 | 227 | 130 | integ |
+| settling to 1 mV of a 0.4 V step, rising, one step in one chop state, the first rising step after the reset release | at most 250 ns | 190 | 132 | 170 | integ |
+| settling to 1 mV of a 0.4 V step, falling, one step in one chop state | at most 250 ns | 181 | 227 | 130 | integ |
 | first-integrator step, rising (own row) | 0.396 to 0.404 V | 0.4003 | 0.3976 | 0.3990 | integ |
 | first-integrator step, falling (own row) | -0.404 to -0.396 V | -0.3997 | -0.4027 | -0.4001 | integ |
-| op-amp quiescent current | at most 12 uA | 8.97 | 7.79 | 10.61 | integ |
+| op-amp quiescent current, its own supply current without the bias current into its ib input | at most 12 uA | 8.97 | 7.79 | 10.61 | integ |
 | phase margin, first integrator, phase 2 | at least 60 deg | 72.7 | 77.8 | 68.4 | pm |
 | phase margin, second integrator, phase 2 | at least 60 deg | 99.1 | 98.9 | 99.3 | pm |
 | phase margin, first integrator, phase 1 (own row) | at least 60 deg | 106.2 | 110.6 | 100.7 | pm |
@@ -147,7 +148,7 @@ Each row below runs ten samples with fixed seeds (`samples = 10` in signoff/cumb
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| op-amp quiescent current | at most 12 uA | 8.00 to 9.82 | | 9.56 to 11.46 | integ |
+| op-amp quiescent current, its own supply current without the bias current into its ib input | at most 12 uA | 8.00 to 9.82 | | 9.56 to 11.46 | integ |
 | comparator decision before p2d, 1 mV past its trip point | at least 1 ns | 3.21 to 3.65 | 4.69 to 5.57 | 2.18 to 2.49 | cmp_margin |
 | comparator offset | | -68 to +34 mV | -69 to +34 mV | -68 to +34 mV | cmp_margin |
 
@@ -164,10 +165,10 @@ from the run of this version (`make crossings`, 24 minutes on four cores beside 
 
 | figure | limit | ss_hot | ff_cold | ff_low | ss_pl | ff_ph | bench |
 |---|---|---|---|---|---|---|---|
-| settling, rising and falling (ns) | at most 250 | **287.7**, 228.9 | 112.7, 131.8 | 190.0, 132.5 | 173.1, 121.9 | 214.3, 247.1 | integ |
+| settling, rising and falling, one step each in one chop state (ns) | at most 250 | **287.7**, 228.9 | 112.7, 131.8 | 190.0, 132.5 | 173.1, 121.9 | 214.3, 247.1 | integ |
 | step, rising (V) | 0.396 to 0.404 | 0.3981 | **0.4050** | 0.3970 | 0.4003 | 0.3985 | integ |
 | step, falling (V) | -0.404 to -0.396 | -0.4000 | **-0.3955** | -0.3986 | -0.3997 | -0.4003 | integ |
-| op-amp quiescent current (uA) | at most 12 | 8.04 | 10.38 | 10.01 | 10.57 | 7.78 | integ |
+| op-amp quiescent current, its own supply without the current into ib (uA) | at most 12 | 8.04 | 10.38 | 10.01 | 10.57 | 7.78 | integ |
 | phase margin, phase 2, first and second (deg) | at least 60 | 72.8, 99.3 | 72.0, 99.1 | 68.5, 98.9 | 72.0, 98.5 | 73.5, 100.3 | pm |
 | phase margin, phase 1, first and second (deg) | at least 60 | 105.7, 112.3 | 101.6, 112.7 | 99.5, 112.3 | 101.9, 110.5 | 108.6, 115.1 | pm |
 | op-amp alone, phase margin (deg) | 60 in signoff/opamp.toml | 72.6 | 64.7 | 64.4 | 62.1 | 75.0 | opamp_loop |

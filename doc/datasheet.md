@@ -47,6 +47,8 @@ rst_int and rst_cmp from the sequencer (rtl/sequencer.sv), which sits in the dig
 | source impedance of vin | | | 1 | kohm |
 | reference vrefp, vrefn | | 1.3, 0.5 | | V |
 | common mode vcm | | 0.9 | | V |
+| source impedance of vcm, vrefp and vrefn, each | | | 50 | ohm |
+| decoupling of vcm, vrefp and vrefn, each | 100 | | | pF |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
 ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
@@ -65,8 +67,8 @@ ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 | power-down current | supply, vcm, references and input | 2.2 | 1.3 | 13.1 | at most 200 nA | extracted, pd bench |
 | enable to data-valid | en just after a rising clock edge | 9.76 | 9.76 | 9.76 | at most 10 us | extracted, wake bench |
 | first-op-amp noise | chopped estimate, input-referred | **12.5** | **10.6** | **14.4** | at most 8 uV (own row) | extracted, sndr bench |
-| first-op-amp quiescent current | | 8.97 | 7.79 | 10.61 | at most 12 uA | extracted, integ bench |
-| first-integrator settling | 0.4 V step to 1 mV, rising and falling | 190, 181 | 132, 227 | 170, 130 | at most 250 ns | extracted, integ bench |
+| first-op-amp quiescent current | the op-amp's own supply current, without the bias current (about 1 uA) that its ib input takes from the bias block | 8.97 | 7.79 | 10.61 | at most 12 uA | extracted, integ bench |
+| first-integrator settling | 0.4 V step to 1 mV, rising and falling, each one step in one chop state, the rising one the first rising step after the reset release | 190, 181 | 132, 227 | 170, 130 | at most 250 ns | extracted, integ bench |
 | phase margin | first and second integrator, phase 2 | 72.7, 99.1 | 77.8, 98.9 | 68.4, 99.3 | at least 60 deg | extracted, pm bench |
 | offset rejection by chopping | 20 mV behind the input chopper, six cycles | 52.2 | 63.2 | 48.1 | at least 30 dB (own row) | extracted, chop bench |
 
@@ -131,11 +133,14 @@ so that both sides of the input chopper close boosted before the integrators are
 ## Typical application
 
 Drive vin from the microphone preamplifier through at most 1 kohm, centred on vcm. Generate vcm,
-vrefp and vrefn from a low-impedance reference with at least 100 pF of decoupling each, since the
-sampling capacitor (3 pF) draws its charge from them every cycle. Clock the modulator from a
-1.024 MHz clock with clean edges, and feed dout and dv to a sinc or CIC decimator of third order or
-higher followed by a half-band filter to 8 kHz. Ignore dout while dv is low. To save power between
-voice frames, take en low; the output is valid again ten clock cycles after en returns.
+vrefp and vrefn with a source impedance of at most 50 ohm and at least 100 pF of decoupling each.
+The sampling capacitor (3 pF) draws its charge from them every cycle, and in phase 2 the reference
+switch places the source impedance of vrefp or vrefn in the first integrator's feedback path, so a
+higher impedance slows the integrator's step. The benches behind this datasheet drive all three
+through 50 ohm with 100 pF. Clock the modulator from a 1.024 MHz clock with clean edges, and feed
+dout and dv to a sinc or CIC decimator of third order or higher followed by a half-band filter to
+8 kHz. Ignore dout while dv is low. To save power between voice frames, take en low; the output is
+valid again ten clock cycles after en returns.
 
 ## Design detail
 
