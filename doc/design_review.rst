@@ -291,8 +291,8 @@ The landed design was reviewed again with its measured figures (T1 to T5), and t
 answers them was reviewed once more (W1 to W5). N1 and N2 were found later in the shipped netlists
 and documents. The revision's figures below are from ngspice on the extracted first op-amp (C-only
 extraction of layout/opamp.py, now with its chopper) with every other block on its schematic, and
-from the model, run within ``signoff run signoff/cumbra.toml`` (the run of this version, on six
-cores beside the transistor tone) unless a row names another run.
+from the model, run within ``signoff run signoff/cumbra.toml`` (the run that ``.ci/run`` made on a
+clean clone of this version) unless a row names another run.
 
 .. list-table::
    :header-rows: 1

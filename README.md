@@ -90,21 +90,21 @@ The figures below are from ngspice with the first op-amp extracted from its layo
 Magic through signoff) and every other block on its schematic. The corners are the
 specification's: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
 and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The rows with a limit come from
-`signoff run signoff/cumbra.toml` (the run of this version in build/, on 6 cores beside the
-transistor tone), the same run that `make test` makes, and each names its bench in benches/.
-The benches drive vcm, vrefp and vrefn through 50 ohm, each with 100 pF.
+`signoff run signoff/cumbra.toml` (the run that `.ci/run` made on a clean clone of this version),
+the same run that `make test` makes, and each names its bench in benches/. The benches drive vcm,
+vrefp and vrefn through 50 ohm, each with 100 pF.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | SNDR at -3 dBFS, 2^18 decisions (model) | at least 80 dB | **79.50** | **79.41** | **79.00** | sndr |
-| model against transistors, 128-bit means at -0.6, +0.1, +0.5 FS | at most 2 % FS | 1.56 | 1.56 | 0.00 | agree |
-| bitstream mean error, 128 bits at -0.6, +0.1, +0.5 FS | at most 3 % FS | 2.19 | 1.56 | 0.94 | mod |
+| model against transistors, 128-bit means at -0.6, +0.1, +0.5 FS | at most 2 % FS | 1.56 | 1.56 | 1.56 | agree |
+| bitstream mean error, 128 bits at -0.6, +0.1, +0.5 FS | at most 3 % FS | 0.63 | 0.94 | 2.19 | mod |
 | active supply current | at most 60 uA at tt | 34.4 | | | mod |
 | enable to data-valid | at most 10 us | 9.76 | 9.76 | 9.76 | wake |
 | bias current error at data-valid | at most 2 % | < 0.01 | < 0.01 | < 0.01 | wake |
-| first-integrator output from its reset level at data-valid | at most 10 mV | 0.20 | 0.77 | 3.94 | wake |
-| second-integrator output from its reset level at data-valid | at most 10 mV | 0.11 | 0.18 | 1.39 | wake |
-| power-down current, supply, vcm, references and input | at most 200 nA | 2.2 | 1.3 | 13.1 | pd |
+| first-integrator output from its reset level at data-valid | at most 10 mV | 0.19 | 0.67 | 3.95 | wake |
+| second-integrator output from its reset level at data-valid | at most 10 mV | 0.12 | 0.17 | 1.39 | wake |
+| power-down current, supply, vcm, references and input | at most 200 nA | 2.1 | 1.3 | 13.2 | pd |
 | bias current after a slow ramp over that after an en edge | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup |
 | first-integrator slew, rising | at least 5 V/us | 25.1 | 7.4 | 33.4 | integ |
 | first-integrator slew, falling | at least 5 V/us | 154 | 28.6 | 188 | integ |
@@ -282,20 +282,19 @@ integrators, and the bench counts 2 failures on it.
 
 ### Run times
 
-The last CI run of this version, `.ci/run` on a clean clone with an empty HOME, ran beside three
-scratch transistor-tone runs on the same 8 cores and did not end green: mod timed out at its
-30 minutes at every corner and agree at its 40, with 14 simulations sharing the cores. Every other
-row gave its figure as listed above (30 of 37 met, the three pending rows failing as listed). mod
-and agree each simulate three whole modulators on transistors for 137 us, and since the first
-op-amp is chopped they take about 22 CPU-minutes a corner: mod alone at tt, extracted op-amp, took
-22 minutes with four other runs on the machine (`signoff sim signoff/cumbra.toml mod --corner tt
---samples 0`). A 25 us scratch copy of that deck, same netlist, takes 5158 time points and 28.7 thousand Newton iterations in
-4 min 27 s, three quarters of it in device evaluation; with the chop clock replaced by fixed levels
-it takes 23.1 thousand iterations and 3 min 12 s, so the chop clock and chopper cost about 40 %.
-signoff/cumbra.toml therefore doubles every time-out (patience = 2). CI on an idle machine of
-8 cores is likely to exceed the aim of 30 minutes; it was not measured, and the whole CI was not
-run again after that change. The CI run before the chopper took 1415 s (23.6 minutes) and ended
-green.
+`.ci/run` on a clean clone of this version, with an empty HOME on an idle machine of 8 cores,
+took 2266 s (38 minutes) and ended green, over the aim of 30 minutes. signoff/cumbra.toml ended in
+SIGNOFF OPEN with only the three pending rows failing (its spec group took 2018 s and its planted
+faults 231 s), and signoff/opamp.toml in SIGNOFF PASS. mod and agree each simulate three whole
+modulators on transistors for 137 us, and since the first op-amp is chopped they take about
+22 CPU-minutes a corner: mod alone at tt, extracted op-amp, took 22 minutes with four other runs on
+the machine (`signoff sim signoff/cumbra.toml mod --corner tt --samples 0`). A 25 us scratch copy
+of that deck, same netlist, takes 5158 time points and 28.7 thousand Newton iterations in
+4 min 27 s, three quarters of it in device evaluation. With the chop clock replaced by fixed
+levels it takes 23.1 thousand iterations and 3 min 12 s, so the chop clock and chopper cost about
+40 %. signoff/cumbra.toml doubles every time-out (patience = 2), because a CI run of the previous
+version beside three scratch tone runs timed mod out at 30 minutes and agree at 40. The CI run
+before the chopper took 1415 s (23.6 minutes).
 
 Figures that miss are listed with their reasons in signoff/pending. The findings of both design
 reviews, with their runs, are in doc/design_review.rst, and the failures met on the way in
@@ -446,13 +445,13 @@ means, in percent of full scale, where one decision is 1.56 %.
 
 | figure (model against extracted) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ones of 128 at -0.6 FS, model and transistors | | 26, 27 | 26, 26 | 26, 26 |
-| ones of 128 at +0.1 FS, model and transistors | | 71, 71 | 70, 71 | 71, 71 |
-| ones of 128 at +0.5 FS, model and transistors | | 96, 96 | 95, 95 | 96, 96 |
-| worst difference of the means (% FS) | at most 2 | 1.56 | 1.56 | 0.00 |
+| ones of 128 at -0.6 FS, model and transistors | | 26, 26 | 26, 26 | 26, 27 |
+| ones of 128 at +0.1 FS, model and transistors | | 71, 70 | 70, 71 | 71, 70 |
+| ones of 128 at +0.5 FS, model and transistors | | 96, 96 | 95, 96 | 96, 96 |
+| worst difference of the means (% FS) | at most 2 | 1.56 | 1.56 | 1.56 |
 
-These figures are from the sign-off run of this version (`signoff run signoff/cumbra.toml`, on
-six cores beside the transistor tone). The model and the transistors differ by at most one
+These figures are from the sign-off run that `.ci/run` made on a clean clone of this version. The
+model and the transistors differ by at most one
 decision in 128 at every input and corner.
 
 ## Running it

@@ -61,10 +61,10 @@ ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 | SNDR in 4 kHz | 1 kHz, -6 dBFS | 79.1 | 79.5 | 77.9 | | model, sndr bench |
 | SNDR in 4 kHz | 1 kHz, -40 dBFS | 44.9 | 46.2 | 44.3 | | model, sndr bench |
 | peak SNDR | over -1 to -40 dBFS | 80.1 at -4 | 80.0 at -5 | 79.0 at -4 | | model, sndr bench |
-| model against transistors | 128-bit means at -0.6, +0.1, +0.5 FS | 1.56 | 1.56 | 0.00 | at most 2 % FS | model and extracted, agree bench |
-| bitstream mean error | 128 bits at -0.6, +0.1, +0.5 FS | 2.19 | 1.56 | 0.94 | at most 3 % FS | extracted, mod bench |
+| model against transistors | 128-bit means at -0.6, +0.1, +0.5 FS | 1.56 | 1.56 | 1.56 | at most 2 % FS | model and extracted, agree bench |
+| bitstream mean error | 128 bits at -0.6, +0.1, +0.5 FS | 0.63 | 0.94 | 2.19 | at most 3 % FS | extracted, mod bench |
 | active supply current | converting | 34.4 | | | at most 60 uA | extracted, mod bench |
-| power-down current | supply, vcm, references and input | 2.2 | 1.3 | 13.1 | at most 200 nA | extracted, pd bench |
+| power-down current | supply, vcm, references and input | 2.1 | 1.3 | 13.2 | at most 200 nA | extracted, pd bench |
 | enable to data-valid | en just after a rising clock edge | 9.76 | 9.76 | 9.76 | at most 10 us | extracted, wake bench |
 | first-op-amp noise | chopped estimate, input-referred | **12.5** | **10.6** | **14.4** | at most 8 uV (own row) | extracted, sndr bench |
 | first-op-amp quiescent current | the op-amp's own supply current, without the bias current (about 1 uA) that its ib input takes from the bias block | 8.97 | 7.79 | 10.61 | at most 12 uA | extracted, integ bench |
@@ -122,7 +122,7 @@ At data-valid the bias current is within 0.01 % of its final value and both inte
 ## Power-down
 
 With en low the bias block and both op-amps are off, the clock generator stops in phase 1, and
-the sequencer holds both integrators in reset. The analog core then draws 2.2, 1.3 and 13.1 nA
+the sequencer holds both integrators in reset. The analog core then draws 2.1, 1.3 and 13.2 nA
 from the supply, common mode, references and input together at tt, ss_cold and ff_hot (extracted,
 pd bench). The clock may keep running. Every switch is boosted again from the first full cycle
 after en rises, well inside the ten-cycle wake-up, because the switches left closed in phase 1

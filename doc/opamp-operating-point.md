@@ -200,7 +200,7 @@ the op-amp alone from `signoff run signoff/opamp.toml` on a scratch copy of this
 | rejection_db | >= 30 | 63.2 | 52.2 | 48.1 | chop |
 | swap: peak, recovery to 0.1 mV | | 24.4 mV, 275 ns | 26.6 mV, 265 ns | 28.9 mV, 359 ns | chop |
 | dev_uv | <= 20 | 3.8 | 11.1 | 37.8 | lin |
-| int1_dev_mv | <= 10 | 0.77 | 0.20 | 3.94 | wake |
+| int1_dev_mv | <= 10 | 0.67 | 0.19 | 3.95 | wake |
 
 At ss, 1.62 V, 85 C (`--at temp=85`, the same integ runs) the steps read +0.3981 and -0.4000 V,
 the rising slew 8.50 V/us and the falling slew 61 V/us. The 20 to 80 % slope of that falling step
