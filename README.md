@@ -287,12 +287,12 @@ took 2266 s (38 minutes) and ended green, over the aim of 30 minutes. signoff/cu
 SIGNOFF OPEN with only the three pending rows failing (its spec group took 2018 s and its planted
 faults 231 s), and signoff/opamp.toml in SIGNOFF PASS. mod and agree each simulate three whole
 modulators on transistors for 137 us, and since the first op-amp is chopped they take about
-22 CPU-minutes a corner: mod alone at tt, extracted op-amp, took 22 minutes with four other runs on
-the machine (`signoff sim signoff/cumbra.toml mod --corner tt --samples 0`). A 25 us scratch copy
-of that deck, same netlist, takes 5158 time points and 28.7 thousand Newton iterations in
-4 min 27 s, three quarters of it in device evaluation. With the chop clock replaced by fixed
-levels it takes 23.1 thousand iterations and 3 min 12 s, so the chop clock and chopper cost about
-40 %. signoff/cumbra.toml doubles every time-out (patience = 2), because a CI run of the previous
+22 CPU-minutes a corner: on the previous version, which still held a 0 V source in the analog top,
+mod alone at tt, extracted op-amp, took 22 minutes with four other runs on the machine
+(`signoff sim signoff/cumbra.toml mod --corner tt --samples 0`), and a 25 us scratch copy of that
+deck took 5158 time points and 28.7 thousand Newton iterations in 4 min 27 s, three quarters of
+it in device evaluation. With the chop clock replaced by fixed levels it took 23.1 thousand
+iterations and 3 min 12 s, so the chop clock and chopper cost about 40 %. signoff/cumbra.toml doubles every time-out (patience = 2), because a CI run of the previous
 version beside three scratch tone runs timed mod out at 30 minutes and agree at 40. The CI run
 before the chopper took 1415 s (23.6 minutes).
 

@@ -67,7 +67,7 @@ ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 | power-down current | supply, vcm, references and input | 2.1 | 1.3 | 13.2 | at most 200 nA | extracted, pd bench |
 | enable to data-valid | en just after a rising clock edge | 9.76 | 9.76 | 9.76 | at most 10 us | extracted, wake bench |
 | first-op-amp noise | chopped estimate, input-referred | **12.5** | **10.6** | **14.4** | at most 8 uV (own row) | extracted, sndr bench |
-| first-op-amp quiescent current | the op-amp's own supply current, without the bias current (about 1 uA) that its ib input takes from the bias block | 8.97 | 7.79 | 10.61 | at most 12 uA | extracted, integ bench |
+| first-op-amp quiescent current | the op-amp's own supply current, without the bias current that its ib input takes from the bias block (1.01, 0.93 and 1.14 uA, schematic, startup bench) | 8.97 | 7.79 | 10.61 | at most 12 uA | extracted, integ bench |
 | first-integrator settling | 0.4 V step to 1 mV, rising and falling, each one step in one chop state, the rising one the first rising step after the reset release | 190, 181 | 132, 227 | 170, 130 | at most 250 ns | extracted, integ bench |
 | phase margin | first and second integrator, phase 2 | 72.7, 99.1 | 77.8, 98.9 | 68.4, 99.3 | at least 60 deg | extracted, pm bench |
 | offset rejection by chopping | 20 mV behind the input chopper, six cycles | 52.2 | 63.2 | 48.1 | at least 30 dB (own row) | extracted, chop bench |
